@@ -1,0 +1,57 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+VENV_PYTHON := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+export PYTHONPATH := $(CURDIR)
+
+TOOLS := magic netgen ngspice klayout signoff
+
+.PHONY: aaf1m primitives test tools venv unit signoff pending checks clean
+
+aaf1m: primitives
+
+primitives:
+	$(PYTHON) -m precella.build --out build/gds
+
+tools:
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then echo "error: not on PATH:$$missing (install them, see README)"; exit 1; fi
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "error: no kit at $(PDK_ROOT)/$(PDK)"; exit 1; }
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --upgrade pip
+	$(VENV_PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.done
+
+unit: venv
+	$(VENV_PYTHON) -m pytest -q tests
+
+checks: primitives
+	@for cell in pair_n mirror_n cascode_mirror_p; do \
+	  $(PYTHON) -m precella.checks.centroid build/gds/$$cell.gds build/gds/$$cell.json || exit 1; \
+	  $(PYTHON) -m precella.checks.ring build/gds/$$cell.gds build/gds/$$cell.json || exit 1; \
+	done
+
+signoff: primitives
+	signoff run signoff/primitives.toml
+	signoff run signoff/aaf1m.toml
+
+pending:
+	@echo "signoff/pending, the open items:"; cat signoff/pending
+
+test: tools
+	@start=$$(date +%s); $(MAKE) --no-print-directory venv; echo "time: set-up $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory unit; echo "time: unit tests $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory aaf1m PYTHON=$(VENV_PYTHON); echo "time: layout build $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory checks PYTHON=$(VENV_PYTHON); echo "time: own layout checks $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run signoff/primitives.toml; echo "time: signoff primitives $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run signoff/aaf1m.toml; echo "time: signoff aaf1m $$(( $$(date +%s) - start )) s"
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

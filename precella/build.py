@@ -1,0 +1,49 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import primitives
+from .draw import new_layout
+
+# the signed-off sweep of devices and primitives
+SWEEP = {
+    "nmos_min_f1": (primitives.mos, "nmos", 0.42, 0.5, 1),
+    "nmos_min_f4": (primitives.mos, "nmos", 0.42, 0.5, 4),
+    "nmos_large_f1": (primitives.mos, "nmos", 5.0, 4.0, 1),
+    "nmos_large_f4": (primitives.mos, "nmos", 5.0, 4.0, 4),
+    "pmos_min_f1": (primitives.mos, "pmos", 0.42, 0.5, 1),
+    "pmos_min_f4": (primitives.mos, "pmos", 0.42, 0.5, 4),
+    "pmos_large_f1": (primitives.mos, "pmos", 5.0, 4.0, 1),
+    "pmos_large_f4": (primitives.mos, "pmos", 5.0, 4.0, 4),
+    "pair_n": (primitives.pair, "nmos", 2.0, 4.0, 4),
+    "mirror_n": (primitives.mirror, "nmos", 2.0, 4.0, 4),
+    "cascode_mirror_p": (primitives.cascode_mirror, "pmos", 2.0, 4.0, 4),
+}
+
+
+def build(name: str, folder: Path) -> Path:
+    maker, *arguments = SWEEP[name]
+    layout = new_layout()
+    made = maker(layout, name, *arguments)
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / f"{name}.gds"
+    layout.write(str(gds))
+    made.description.write(folder / f"{name}.json")
+    return gds
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m precella.build")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: the whole sweep)")
+    parser.add_argument("--out", default="build/gds", help="output folder")
+    options = parser.parse_args(argv)
+    unknown = [name for name in options.cells if name not in SWEEP]
+    if unknown:
+        parser.error("unknown cells: " + ", ".join(unknown))
+    for name in options.cells or SWEEP:
+        print(build(name, Path(options.out)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

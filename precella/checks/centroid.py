@@ -1,0 +1,171 @@
+import itertools
+import math
+from dataclasses import dataclass
+from fractions import Fraction
+
+from precella.checks import CheckError, Outcome, run
+from precella.checks.extract import Finger, NetRef, extract
+from precella.description import Description, Group, Member
+
+BINDING_LIMIT = 100_000
+
+
+@dataclass
+class MemberResult:
+    member: Member
+    fingers: list[Finger]
+    centre: tuple[Fraction, Fraction] | None
+
+
+def _bind(pattern: str, net: NetRef, binding: dict[str, NetRef]) -> bool:
+    if not pattern.startswith("@"):
+        return net.label == pattern
+    if net.labelled:
+        return False
+    bound = binding.get(pattern)
+    if bound is not None:
+        return bound == net
+    if net in binding.values():
+        return False
+    binding[pattern] = net
+    return True
+
+
+def unify(member: Member, finger: Finger, binding: dict[str, NetRef]) -> list[dict[str, NetRef]]:
+    if finger.type != member.type:
+        return []
+    found = []
+    for source, drain in ((finger.source, finger.drain), (finger.drain, finger.source)):
+        trial = dict(binding)
+        pairs = ((member.gate, finger.gate), (member.source, source), (member.drain, drain))
+        if all(_bind(pattern, net, trial) for pattern, net in pairs):
+            found.append(trial)
+    return found
+
+
+def matches(member: Member, finger: Finger, binding: dict[str, NetRef]) -> bool:
+    return any(trial == binding for trial in unify(member, finger, binding))
+
+
+def placeholders(group: Group) -> list[str]:
+    names = {net for member in group.members for net in (member.gate, member.drain, member.source)}
+    return sorted(name for name in names if name.startswith("@"))
+
+
+def assign(group: Group, fingers: list[Finger]):
+    """Bind the group's placeholders to unlabelled nets, returning the binding,
+    the members that each finger matches, and whether the choice was ambiguous."""
+    candidates = {name: set() for name in placeholders(group)}
+    for member in group.members:
+        for finger in fingers:
+            for trial in unify(member, finger, {}):
+                for name, net in trial.items():
+                    candidates[name].add(net)
+
+    # None leaves a placeholder unbound, so that at least one binding is always tried
+    choices = [sorted(nets, key=lambda net: net.id) + [None] for nets in candidates.values()]
+    if math.prod(len(options) for options in choices) > BINDING_LIMIT:
+        raise CheckError(f"group {group.name}: too many ways to bind {', '.join(candidates)}")
+
+    best = None
+    tied = []
+    for combination in itertools.product(*choices):
+        bound = [net for net in combination if net is not None]
+        if len(set(bound)) != len(bound):
+            continue
+        binding = {name: net for name, net in zip(candidates, combination) if net is not None}
+        matched = tuple(
+            tuple(index for index, member in enumerate(group.members) if matches(member, finger, binding))
+            for finger in fingers
+        )
+        covered = len({index for indices in matched for index in indices})
+        score = (covered, sum(1 for indices in matched if indices))
+        if best is None or score > best[0]:
+            best = (score, binding, matched)
+            tied = []
+        elif score == best[0] and matched != best[2]:
+            tied.append(binding)
+    return best[1], best[2], bool(tied)
+
+
+def _mean(points) -> tuple[Fraction, Fraction]:
+    points = list(points)
+    return (sum((x for x, _ in points), Fraction(0)) / len(points),
+            sum((y for _, y in points), Fraction(0)) / len(points))
+
+
+def _um(centre, dbu: float) -> str:
+    return f"({float(centre[0]) * dbu:.4f}, {float(centre[1]) * dbu:.4f}) um"
+
+
+def check_group(group: Group, fingers: list[Finger], dbu: float, grid_um: float,
+                outcome: Outcome) -> list[MemberResult]:
+    binding, matched, ambiguous = assign(group, fingers)
+    for name in placeholders(group):
+        net = binding.get(name)
+        outcome.note(f"{group.name}: {name} = {net.name if net else 'no net'}")
+    if ambiguous:
+        outcome.fail(f"{group.name}: the placeholders can be bound to the nets in more than one way")
+
+    for finger, indices in zip(fingers, matched):
+        if len(indices) > 1:
+            names = " and ".join(group.members[index].name for index in indices)
+            outcome.fail(f"{group.name}: finger {finger.describe(dbu)} matches {names}")
+
+    results = []
+    for index, member in enumerate(group.members):
+        own = [finger for finger, indices in zip(fingers, matched) if index in indices]
+        centre = _mean(finger.centre for finger in own) if own else None
+        results.append(MemberResult(member, own, centre))
+        where = f"centroid {_um(centre, dbu)}" if centre else "no centroid"
+        outcome.note(f"{group.name}/{member.name}: {member.type} gate {member.gate} drain {member.drain} "
+                     f"source {member.source}, {len(own)} fingers ({member.fingers} described), {where}")
+        if not own:
+            outcome.fail(f"{group.name}/{member.name}: no finger found")
+        elif len(own) != member.fingers:
+            outcome.fail(f"{group.name}/{member.name}: {len(own)} fingers, the description has {member.fingers}")
+
+    # worst pair of centroids, compared exactly in database units
+    limit = Fraction(str(grid_um)) / Fraction(str(dbu))
+    placed = [result for result in results if result.centre is not None]
+    worst = None
+    for first, second in itertools.combinations(placed, 2):
+        squared = (first.centre[0] - second.centre[0]) ** 2 + (first.centre[1] - second.centre[1]) ** 2
+        if worst is None or squared > worst[0]:
+            worst = (squared, first.member.name, second.member.name)
+    if worst is not None:
+        distance_nm = math.sqrt(worst[0]) * dbu * 1000
+        text = (f"{group.name}: centroids of {worst[1]} and {worst[2]} are {distance_nm:.2f} nm apart, "
+                f"limit {grid_um * 1000:g} nm")
+        if worst[0] > limit ** 2:
+            outcome.fail(text)
+        else:
+            outcome.note(text)
+    return results
+
+
+def check(gds_path, description_path) -> Outcome:
+    outcome = Outcome("centroid")
+    description = Description.read(description_path)
+    extraction = extract(gds_path, description.cell)
+    outcome.note(f"{description.cell}: {len(extraction.fingers)} fingers extracted")
+    for problem in extraction.problems:
+        outcome.fail(problem)
+    if not description.groups:
+        outcome.note(f"{description.cell}: no matched group described")
+
+    results = {}
+    for group in description.groups:
+        results[group.name] = check_group(group, extraction.fingers, extraction.dbu,
+                                          description.grid_um, outcome)
+    outcome.details["groups"] = results
+    outcome.details["dbu"] = extraction.dbu
+    return outcome
+
+
+def main(argv=None) -> int:
+    return run("centroid", check, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

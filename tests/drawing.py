@@ -1,0 +1,179 @@
+from collections import defaultdict
+
+import klayout.db as db
+
+from precella import tech
+from precella.description import Description, Group, Member
+
+LENGTH = 0.5
+WIDTH = 1.0
+CONTACT = 0.6
+STRIP = 0.26
+PITCH = 3.0
+RAIL_BASE = 4.0
+RAIL_PITCH = 1.0
+SIDES = ("bottom", "top", "left", "right")
+
+
+class Sketch:
+    """Fingers wired by met1 strips to one met2 rail per net, with labels on
+    the rails unless a net is given another label layer. Nets that start with
+    '@' get no label."""
+
+    def __init__(self, cell: str, label_layers: dict[str, tech.Layer] | None = None):
+        self.layout = db.Layout()
+        self.layout.dbu = tech.DBU
+        self.cell = self.layout.create_cell(cell)
+        self.label_layers = label_layers or {}
+        self.strips: dict[str, list[tuple[float, float]]] = defaultdict(list)
+        self.finished = False
+
+    def box(self, layer: tech.Layer, left, bottom, right, top):
+        index = self.layout.layer(layer.layer, layer.datatype)
+        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
+
+    def text(self, layer: tech.Layer, text: str, x, y):
+        index = self.layout.layer(layer.layer, layer.datatype)
+        self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def finger(self, x, gate, source, drain, y=0.0, width=WIDTH, length=LENGTH, pmos=False):
+        half = length / 2
+        self.box(tech.DIFF, x - half - CONTACT, y, x + half + CONTACT, y + width)
+        self.box(tech.POLY, x - half, y - 0.2, x + half, y + width + 0.8)
+        if pmos:
+            self.box(tech.NWELL, x - half - CONTACT - 0.4, y - 0.4, x + half + CONTACT + 0.4, y + width + 0.4)
+        self.contact(x, y + width + 0.5, gate)
+        self.contact(x - half - CONTACT / 2, y + width / 2, source)
+        self.contact(x + half + CONTACT / 2, y + width / 2, drain)
+
+    def contact(self, x, y, net):
+        self.box(tech.LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box(tech.LI, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(tech.MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.strips[net].append((x, y))
+
+    def finish(self):
+        if self.finished:
+            return
+        self.finished = True
+        for index, (net, strips) in enumerate(self.strips.items()):
+            rail = RAIL_BASE + index * RAIL_PITCH
+            for x, y in strips:
+                self.box(tech.MET1, x - STRIP / 2, y - 0.2, x + STRIP / 2, rail + 0.2)
+                self.box(tech.VIA, x - 0.075, rail - 0.075, x + 0.075, rail + 0.075)
+            left = min(x for x, _ in strips) - 0.3
+            right = max(x for x, _ in strips) + 0.3
+            self.box(tech.MET2, left, rail - 0.2, right, rail + 0.2)
+            if net.startswith("@"):
+                continue
+            layer = self.label_layers.get(net, tech.LABEL["met2"])
+            if layer in (tech.LABEL["met2"], tech.PIN["met2"]):
+                self.text(layer, net, left + 0.1, rail)
+            elif layer in (tech.LABEL["met1"], tech.PIN["met1"]):
+                self.text(layer, net, strips[0][0], strips[0][1])
+            else:
+                self.text(layer, net, strips[0][0] + 0.1, strips[0][1] + 0.1)
+
+    def bounds(self) -> db.DBox:
+        self.finish()
+        return self.cell.dbbox()
+
+    def ring(self, left, bottom, right, top, width=0.5, omit=(), nwell=False):
+        """A ring of tap, li and met1 around the hole (left, bottom, right, top);
+        omit names (layer, side) pairs to leave out, as ("li", "left")."""
+        outer = (left - width, bottom - width, right + width, top + width)
+        boxes = {
+            "bottom": (outer[0], outer[1], outer[2], bottom),
+            "top": (outer[0], top, outer[2], outer[3]),
+            "left": (outer[0], bottom, left, top),
+            "right": (right, bottom, outer[2], top),
+        }
+        for name, layer in (("tap", tech.TAP), ("li", tech.LI), ("met1", tech.MET1)):
+            for side in SIDES:
+                if (name, side) not in omit:
+                    self.box(layer, *boxes[side])
+        if nwell:
+            self.box(tech.NWELL, outer[0] - 0.2, outer[1] - 0.2, outer[2] + 0.2, outer[3] + 0.2)
+
+    def ring_around(self, margin=1.0, **options):
+        box = self.bounds()
+        self.ring(box.left - margin, box.bottom - margin, box.right + margin, box.top + margin, **options)
+
+    def write(self, path):
+        self.finish()
+        self.layout.write(str(path))
+        return path
+
+
+def pair(cell="pair_n", shift_a=(0.0, 0.0), shift_b=(0.0, 0.0), swap=False, without_b=False,
+         pmos=False, label_layers=None) -> Sketch:
+    """Devices a and b in the order dummy a b b a dummy, two fingers each."""
+    sketch = Sketch(cell, label_layers)
+    a = ("inp", "tail", "outp")
+    b = ("inn", "tail", "outn")
+    dummy = ("tail", "tail", "tail")
+    columns = [dummy, a, b, b, b if swap else a, dummy]
+    for index, nets in enumerate(columns):
+        dx, dy = shift_a if nets is a else shift_b if nets is b else (0.0, 0.0)
+        if without_b and nets is b:
+            nets = dummy
+        sketch.finger((index - 1) * PITCH + dx, *nets, y=dy, pmos=pmos)
+    return sketch
+
+
+def side_by_side(cell="pair_n") -> Sketch:
+    """Devices a and b of one finger each, a at x = 0 and b at x = PITCH."""
+    sketch = Sketch(cell)
+    sketch.finger(0.0, "inp", "tail", "outp")
+    sketch.finger(PITCH, "inn", "tail", "outn")
+    return sketch
+
+
+def mirror3(shifts=((0.0, 0.0),) * 3) -> Sketch:
+    """A 1:1:1 mirror r, o1, o2 of two fingers each, placed r o1 o2 o2 o1 r."""
+    sketch = Sketch("mirror_3")
+    nets = [("in", "vss", "in"), ("in", "vss", "out1"), ("in", "vss", "out2")]
+    for index, member in enumerate((0, 1, 2, 2, 1, 0)):
+        dx, dy = shifts[member]
+        sketch.finger(index * PITCH + dx, *nets[member], y=dy)
+    return sketch
+
+
+def cascode(m1=("@a", "vss", "@a"), m2=("@a", "vss", "@b")) -> Sketch:
+    """Lower mirror m1, m2 and upper mirror m3, m4 on inner nets @a and @b,
+    placed m1 m2 m2 m1 m3 m4 m4 m3 with two fingers each."""
+    sketch = Sketch("cascode_n")
+    devices = {"m1": m1, "m2": m2, "m3": ("in", "@a", "in"), "m4": ("in", "@b", "out")}
+    for index, name in enumerate(("m1", "m2", "m2", "m1", "m3", "m4", "m4", "m3")):
+        sketch.finger(index * PITCH, *devices[name])
+    return sketch
+
+
+def describe(path, cell, ports, groups, grid_um=0.005):
+    """groups: (name, kind, [(member, type, gate, drain, source, fingers), ...])"""
+    description = Description(
+        cell,
+        list(ports),
+        [Group(name, kind, [Member(*member) for member in members]) for name, kind, members in groups],
+        grid_um,
+    )
+    description.validate()
+    description.write(path)
+    return path
+
+
+PAIR_PORTS = ("inp", "inn", "outp", "outn", "tail", "vss")
+
+
+def pair_group(fingers=2, kind="nmos", b_gate="inn", b_drain="outn"):
+    return ("pair", "pair", [
+        ("a", kind, "inp", "outp", "tail", fingers),
+        ("b", kind, b_gate, b_drain, "tail", fingers),
+    ])
+
+
+def cascode_groups():
+    return [
+        ("lower", "mirror", [("m1", "nmos", "@a", "@a", "vss", 2), ("m2", "nmos", "@a", "@b", "vss", 2)]),
+        ("upper", "mirror", [("m3", "nmos", "in", "in", "@a", 2), ("m4", "nmos", "in", "out", "@b", 2)]),
+    ]

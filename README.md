@@ -1,0 +1,36 @@
+# Precella
+
+Precella draws analog layout for the SKY130 kit with klayout.db. It targets the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5 on a 3.3 V supply, and draws every device from the kit's layer rules, because the kit's KLayout PCell library does not load. The library holds matched devices, guard rings and the blocks built from them. The first block is aaf1m, a fifth-order Butterworth fully differential OTA-C anti-alias filter.
+
+## Commands
+
+Build every layout, schematic and view that exists so far into build/:
+
+    make aaf1m
+
+Pass the tests (this is what CI runs through `.ci/run`):
+
+    make test
+
+`make test` creates a virtual environment in .venv with klayout, numpy, scipy and pytest, runs the unit tests, builds the layouts, runs the own centroid and guard-ring checks on the matched primitives, runs `signoff run` on signoff/primitives.toml and signoff/aaf1m.toml, and prints signoff/pending. It needs Python 3.11 or newer, Magic, Netgen, ngspice, KLayout and the machine's `signoff` on PATH, and the sky130A kit under PDK_ROOT (default /opt/pdk). It stops with a message naming whatever is missing.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| precella/tech.py | layers and every design rule the drawing code uses, with the kit's rule names |
+| precella/draw.py | rectangles, cut arrays and labels on the 5 nm grid |
+| precella/rows.py | rows of fingers with dummies, their wiring, and the guard ring |
+| precella/primitives.py | single devices, common-centroid pair, simple and cascode mirrors |
+| precella/description.py | ports and matched groups that each primitive returns with its cell |
+| precella/checks/ | own centroid and guard-ring checks that read the GDS |
+| precella/build.py | builds the sign-off sweep into build/gds/ |
+| cells/ | SPICE schematics, written apart from the layout |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests, planted faults (tests/faults/), project inputs (tests/cases/) |
+| doc/ | design review, primitive limits |
+
+## Status
+
+signoff/pending lists every row, cell, view and fault of the first release that is not met or not built yet, with its reason. CI prints it at the end of every run.
