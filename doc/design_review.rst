@@ -3,7 +3,7 @@ Design review
 
 The plan of the library and of aaf1m (the architecture of Precella) was reviewed before design work by taking concrete cases through it at the worst corners. The working of findings R1 to R11 and the figures quoted for them are in the design review of the first plan, section Findings, and the plan as it stands is the fixed one. A second review of the plan filed three more cases, C1 to C3, which were checked with the arithmetic and the single-device ngspice runs given below the table. Every limit named here is the specification's.
 
-None of the tests and runs that cover these findings exists yet, and each row names what will cover it.
+Only the covering tests of R6 exist so far. Every other row names the test or run that will cover it, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ None of the tests and runs that cover these findings exists yet, and each row na
      - A group with no fingers has a NaN centroid that passes every comparison, and the ring check passes when it finds no pair or mirror.
      - serious
      - Both checks fail on an empty group, on a finger count other than the primitive's description, and on a number of pairs and mirrors other than the description's.
-     - Not built yet: unit tests of both checks on an empty group, a wrong finger count and a wrong group count.
+     - Unit tests of the centroid check on a member with no finger and on a wrong finger count, and of the guard-ring check on one group more and one fewer than the GDS holds.
    * - R7
      - Magic extracts wiring capacitance only. With the first plan's input devices (cgg near 280 fF) each node gained 28 % of C1, f-3dB fell from 0.91 to 0.84 MHz, and a scipy ladder built from extracted capacitances alone was off by up to 6.6 dB below 3 MHz, more than C1 doubled shows.
      - serious
@@ -85,8 +85,55 @@ None of the tests and runs that cover these findings exists yet, and each row na
      - The typical current is capped at 150 uA (about 11.8 uA for each OTA with its CMFB, at most 20 uA for the bias block and VCM divider), which gives 298.6 uA in that case. The thermal bench runs with the resistor at both spread limits, at ss and ff, at 3.0 and 3.6 V, and holds current and headroom there.
      - Not built yet: the thermal bench with the resistor spread.
 
-The collapse that was filed with C1 does not occur with the planned pair, so only the missing range stands as a finding. In single-device ngspice runs of nfet_g5v0d10v5 with W/L of 3/4, bulk at ground, drain at 1.5 V and an ideal current sink at the source, the device carries 2.55 uA at tt and 27 C with a gm/Id of 7.3 per volt (0.28 V overdrive, G of 9.3 uS). With the gates at 1.5 V its source, which is the tail's drain, sits at 0.32 V there and at 0.27 V at ss and 125 C with 1.69 times the current. Its gate-source voltage at ss and 125 C is 1.23 V, whereas VCM at 1.8 V with 0.25 V across the tail would need 1.55 V, so tail headroom does not push VCM to 1.8 V. With 1.69/0.85 times the current (the resistor 15 % low) the source falls to 0.24 V. A 6/8 device reads 0.33, 0.28 and 0.25 V in the same three runs.
+The collapse that was filed with C1 does not occur with the planned pair, so only the missing range stands as a finding. In the single-device ngspice decks of doc/review/c1 of nfet_g5v0d10v5 with W/L of 3/4, bulk at ground, drain at 1.5 V and an ideal current sink at the source, the device carries 2.55 uA at tt and 27 C with a gm/Id of 7.3 per volt (0.28 V overdrive, G of 9.3 uS). With the gates at 1.5 V its source, which is the tail's drain, sits at 0.32 V there and at 0.27 V at ss and 125 C with 1.69 times the current. Its gate-source voltage at ss and 125 C is 1.23 V, whereas VCM at 1.8 V with 0.25 V across the tail would need 1.55 V, so tail headroom does not push VCM to 1.8 V. With 1.69/0.85 times the current (the resistor 15 % low) the source falls to 0.24 V. A 6/8 device reads 0.33, 0.28 and 0.25 V in the same three runs.
 
-C3 is arithmetic on the plan's own figures. T/R(T) at 125 C from the model card's coefficients is 1.692, so 170 uA becomes 287.7 uA with the nominal resistor and 338.4 uA with the resistor 15 % low. The 150 uA cap leaves 1.4 uA of margin in that case, before any rise of the bias current with the supply, which the thermal bench at 3.6 V must show. In single-device ngspice runs, a 0.35 by 20 um res_xhigh_po reads 147.29 kOhm in the kit's tt section, 125.20 kOhm in ll and 169.38 kOhm in hh (minus and plus 15.0 %), and within 0.03 % of these at 125 C.
+C3 is arithmetic on the plan's own figures. T/R(T) at 125 C from the model card's coefficients is 1.692, so 170 uA becomes 287.7 uA with the nominal resistor and 338.4 uA with the resistor 15 % low. The 150 uA cap leaves 1.4 uA of margin in that case, before any rise of the bias current with the supply, which the thermal bench at 3.6 V must show. In the single-device ngspice decks of doc/review/c3, a 0.35 by 20 um res_xhigh_po reads 147.29 kOhm in the kit's tt section, 125.20 kOhm in ll and 169.38 kOhm in hh (minus and plus 15.0 %), and within 0.03 % of these at 125 C.
 
 C2 was checked against the bench and check tables of the architecture of Precella (sections Schematics and benches, and Own checks) and the specification's rows, where the CMFB phase margin is the only common-mode figure and is a stretch row. The supply ramp promised in section OTA has no bench. No run was made for C2.
+
+Review of the changes for C1 to C3
+----------------------------------
+
+The fixes for C1 to C3 change the plan, so they were reviewed on their own against the request and the plan. The review found the faults below. Each adopted fix is a rule for the OTA, the bias block and their benches, which are not built yet, and stands on the pending list until its covering run exists. The figures come from single-device and small-circuit ngspice runs and a scipy model of the ideal ladder made for the review in a scratch folder. Those decks are not kept in the project, so the figures are quoted as estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A weak-inversion beta multiplier with no start-up circuit starts in ngspice with a 1 us and with a 10 ms supply ramp at every corner tried, so the C2 ramp passes a core that has lost its start-up circuit. With about 0.7 nA of leakage on its gate node the same core stays off at ss and minus 40 C.
+     - serious
+     - The settle check ramps the supply in 1 us and in 10 ms, with a stated leakage load of about 1 nA on the core's gate nodes, states its step size, tolerance and time window, and takes the expected values from the op bench's limits. A planted fault disconnects the start-up circuit and must fail it.
+     - Not built yet: the settle check and its start-up fault.
+   * - F2
+     - C1's headroom condition (0.25 V across Gin's tail with its gates at 1.5 V at ss and 125 C with the resistor 15 % low) exists only in silicon. The signed-off hot corners have a flat resistor and give 0.31 V, and with the model card's coefficient and the resistor 15 % low a W/L 3/4 pair gives 0.24 V.
+     - serious
+     - The thermal bench also drives Gin at VDD/2 and holds the tail margin at ss and 125 C with the resistor 15 % low. The mc and psrr benches drive the input at VDD/2 as well.
+     - Not built yet: the thermal bench.
+   * - F3
+     - Meeting C1 by resizing Gin's pair alone (W/L 4/4 at 1.92 uA) costs about 6 dB of HD3 (minus 43.5 dB for the bare pair at ss and minus 40 C with the resistor 15 % high) and lets Gin's G drift 3 % against the other cells, about 0.55 dB of DC gain against the 0.2 dB budget.
+     - serious
+     - All eleven OTAs stay one cell. The OTA study weighs a body tie of the input pair to its source in a deep-n-well p-well (0.33 V across the tail at W/L 3/4 in the same case) against a longer pair, and records the choice.
+     - Not built yet: the OTA study and the headroom bench.
+   * - F4
+     - G ro of at least 300 cannot be met at 125 C with a W/L 3/4 input pair, whatever its load, because the pair's own gm/gds falls to about 230 there with the resistor 15 % low. W/L 6/8 gives about 730.
+     - serious
+     - The input pair is at least 8 um long, or cascoded with the cascode's saturation voltage counted in the headroom study.
+     - Not built yet: the OTA bench for G ro at every corner.
+   * - F5
+     - With every OTA at exactly 128 nV/sqrt(Hz) white and a 50 kHz flicker corner, the integrated noise reaches about 299 uVrms at ss and 125 C with the resistor 15 % high and the capacitors 12 % high, a corner that no signed-off run simulates.
+     - minor
+     - The noise budget of an OTA is set on its total in-band noise, flicker included, at about 128 nV/sqrt(Hz) equivalent.
+     - Not built yet: the OTA noise bench at 27 C and the noise bench at every corner.
+   * - F6
+     - The CI budget of 5, 5 and 50 minutes holds no time for the own checks, the settle check at seven corners or the thermal bench at 24 points.
+     - minor
+     - The own checks get a measured slot in CI, and runs that do not fit move to make crossings.
+     - The CI times of each part, measured on every run of the test target.
+
+The review found that the 150 uA cap of C3 holds its case with about 3 % of margin (the simulated bias core rises 1.934 times at ff, 125 C, 3.6 V and the resistor 15 % low), and that an input common mode at VDD/2 does not collide with the VCM that the headroom study may choose.

@@ -66,18 +66,28 @@ class Description:
         return cls.from_dict(data)
 
     def validate(self):
+        if not isinstance(self.cell, str) or not all(isinstance(port, str) for port in self.ports):
+            raise ValueError("cell and port names must be text")
         if self.grid_um <= 0:
             raise ValueError(f"{self.cell}: grid must be positive")
         for group in self.groups:
             if group.kind not in GROUP_KINDS:
                 raise ValueError(f"{self.cell}/{group.name}: unknown group kind {group.kind!r}")
+            if [other.name for other in self.groups].count(group.name) > 1:
+                raise ValueError(f"{self.cell}: group {group.name} is named twice")
+            if len({member.name for member in group.members}) != len(group.members):
+                raise ValueError(f"{self.cell}/{group.name}: member names repeat")
             if len(group.members) < 2:
                 raise ValueError(f"{self.cell}/{group.name}: a matched group needs two members")
             for member in group.members:
                 if member.type not in DEVICE_TYPES:
                     raise ValueError(f"{self.cell}/{group.name}/{member.name}: unknown type {member.type!r}")
+                if not isinstance(member.fingers, int) or isinstance(member.fingers, bool):
+                    raise ValueError(f"{self.cell}/{group.name}/{member.name}: finger count must be a whole number")
                 if member.fingers < 1:
                     raise ValueError(f"{self.cell}/{group.name}/{member.name}: no fingers")
                 for net in (member.gate, member.drain, member.source):
+                    if not isinstance(net, str):
+                        raise ValueError(f"{self.cell}/{group.name}/{member.name}: net names must be text")
                     if not net.startswith("@") and net not in self.ports:
                         raise ValueError(f"{self.cell}/{group.name}/{member.name}: {net!r} is no port")

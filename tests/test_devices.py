@@ -1,0 +1,79 @@
+import json
+
+import klayout.db as db
+import pytest
+
+from precella import build, primitives
+from precella.description import Description
+from precella.draw import new_layout
+
+
+def test_width_under_the_kit_minimum_is_refused():
+    with pytest.raises(ValueError, match="difftap.2"):
+        primitives.mos(new_layout(), "narrow", "nmos", 0.415, 0.5, 1)
+
+
+def test_length_under_the_kit_minimum_is_refused():
+    with pytest.raises(ValueError, match="poly.1b"):
+        primitives.mos(new_layout(), "short", "pmos", 0.42, 0.495, 1)
+
+
+def test_zero_fingers_are_refused():
+    with pytest.raises(ValueError, match="at least one"):
+        primitives.mos(new_layout(), "none", "nmos", 0.42, 0.5, 0)
+
+
+def test_off_grid_size_is_refused():
+    with pytest.raises(ValueError, match="grid"):
+        primitives.mos(new_layout(), "offgrid", "nmos", 0.423, 0.5, 1)
+
+
+@pytest.mark.parametrize("fingers", [2, 6])
+def test_pair_needs_a_multiple_of_four_fingers(fingers):
+    with pytest.raises(ValueError, match="multiple of 4"):
+        primitives.pair(new_layout(), "pair", "nmos", 2.0, 4.0, fingers)
+
+
+def test_smallest_sizes_are_accepted():
+    made = primitives.mos(new_layout(), "smallest", "nmos", 0.42, 0.5, 1)
+    assert made.description.ports == ["d", "g", "s", "b"]
+
+
+def _gates(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(66, 20)))
+    diff = db.Region(top.begin_shapes_rec(layout.layer(65, 20)))
+    return (poly & diff).merged()
+
+
+@pytest.mark.parametrize("name", sorted(build.SWEEP))
+def test_sweep_cell_has_its_fingers_and_description(name, tmp_path):
+    gds = build.build(name, tmp_path)
+    maker, kind, w, l, fingers = build.SWEEP[name]
+    gates = _gates(gds)
+    widths = sorted({round(box.bbox().height() / 1000, 3) for box in gates.each()})
+    lengths = sorted({round(box.bbox().width() / 1000, 3) for box in gates.each()})
+    assert widths == [w] and lengths == [l]
+    description = Description.read(tmp_path / f"{name}.json")
+    active = sum(member.fingers for group in description.groups for member in group.members)
+    if maker is primitives.mos:
+        assert gates.count() == fingers
+    else:
+        assert active == fingers * 2 * len(description.groups)
+        assert gates.count() > active
+
+
+def test_description_refuses_text_finger_count(tmp_path):
+    data = json.loads(primitives.pair(new_layout(), "pair_n", "nmos", 2.0, 4.0, 4).description.to_json())
+    data["groups"][0]["members"][0]["fingers"] = "4"
+    with pytest.raises(ValueError, match="whole number"):
+        Description.from_dict(data)
+
+
+def test_description_refuses_repeated_member(tmp_path):
+    data = json.loads(primitives.pair(new_layout(), "pair_n", "nmos", 2.0, 4.0, 4).description.to_json())
+    data["groups"][0]["members"][1]["name"] = "a"
+    with pytest.raises(ValueError, match="repeat"):
+        Description.from_dict(data)
