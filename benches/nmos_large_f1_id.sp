@@ -1,0 +1,16 @@
+nmos_large_f1 drain current at the OTA bias
+
+* one finger of the cell's size at 1.4 uA per square sets the gate
+vsup vdd 0 {vdd}
+iref vdd g {1.4u*5/4}
+xref g g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4
+vdrain d 0 {vdd/2}
+xdut d g 0 0 nmos_large_f1
+
+.control
+op
+let id_ua = -i(vdrain)*1e6
+print id_ua
+.endc
+
+.end

@@ -1,0 +1,6 @@
+.subckt pmos_large_f4 d g s b
+XM1 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
+XM2 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
+XM3 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
+XM4 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4
+.ends pmos_large_f4
