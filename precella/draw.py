@@ -132,7 +132,7 @@ def vias(canvas: Canvas, area: Box) -> int:
     return canvas.cuts(tech.VIA, area, rule("via.1a"), rule("via.2"))
 
 
-def via_pad(canvas: Canvas, x: float, y: float, track_height: float | None = None):
+def via_pad(canvas: Canvas, x: float, y: float):
     """One via at (x, y) with met1 and met2 pads that meet both overlap rules."""
     half = rule("via.1a") / 2
     cut = Box(snap(x) - half, snap(y) - half, snap(x) + half, snap(y) + half)

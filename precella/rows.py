@@ -29,6 +29,7 @@ _POLY_END = _CONTACT_HIGH + rule("licon.8a")
 _NPC_LOW = _CONTACT_LOW - rule("licon.15")
 _NPC_HIGH = _CONTACT_HIGH + rule("licon.15")
 
+# own pitches, each clear of the rules it meets
 TRACK_HEIGHT = 0.30
 TRACK_PITCH = 0.50
 _FIRST_TRACK = 0.82
