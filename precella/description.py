@@ -70,11 +70,11 @@ class Description:
             raise ValueError("cell and port names must be text")
         if self.grid_um <= 0:
             raise ValueError(f"{self.cell}: grid must be positive")
+        if len({group.name for group in self.groups}) != len(self.groups):
+            raise ValueError(f"{self.cell}: group names repeat")
         for group in self.groups:
             if group.kind not in GROUP_KINDS:
                 raise ValueError(f"{self.cell}/{group.name}: unknown group kind {group.kind!r}")
-            if [other.name for other in self.groups].count(group.name) > 1:
-                raise ValueError(f"{self.cell}: group {group.name} is named twice")
             if len({member.name for member in group.members}) != len(group.members):
                 raise ValueError(f"{self.cell}/{group.name}: member names repeat")
             if len(group.members) < 2:

@@ -21,10 +21,6 @@ def down(value: float) -> float:
     return math.floor(value / tech.GRID + 1e-9) * tech.GRID
 
 
-def up(value: float) -> float:
-    return math.ceil(value / tech.GRID - 1e-9) * tech.GRID
-
-
 def snap(value: float) -> float:
     return round(value / tech.GRID) * tech.GRID
 
@@ -126,10 +122,6 @@ def licons(canvas: Canvas, area: Box) -> int:
 
 def mcons(canvas: Canvas, area: Box) -> int:
     return canvas.cuts(tech.MCON, area, rule("ct.1"), rule("ct.2"))
-
-
-def vias(canvas: Canvas, area: Box) -> int:
-    return canvas.cuts(tech.VIA, area, rule("via.1a"), rule("via.2"))
 
 
 def via_pad(canvas: Canvas, x: float, y: float):

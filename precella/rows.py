@@ -127,10 +127,6 @@ class _RowPlan:
         self.width = x - rule("difftap.15a")
 
 
-def _side_sign(side):
-    return 1 if side == "top" else -1
-
-
 def draw_stack(layout, name: str, rows: list[Row], ring_net: str, ports: list[str]) -> Drawn:
     kinds = {row.kind for row in rows}
     if len(kinds) != 1 or not kinds <= {"nmos", "pmos"}:

@@ -8,24 +8,15 @@ from precella.description import Description
 from precella.draw import new_layout
 
 
-def test_width_under_the_kit_minimum_is_refused():
-    with pytest.raises(ValueError, match="difftap.2"):
-        primitives.mos(new_layout(), "narrow", "nmos", 0.415, 0.5, 1)
-
-
-def test_length_under_the_kit_minimum_is_refused():
-    with pytest.raises(ValueError, match="poly.1b"):
-        primitives.mos(new_layout(), "short", "pmos", 0.42, 0.495, 1)
-
-
-def test_zero_fingers_are_refused():
-    with pytest.raises(ValueError, match="at least one"):
-        primitives.mos(new_layout(), "none", "nmos", 0.42, 0.5, 0)
-
-
-def test_off_grid_size_is_refused():
-    with pytest.raises(ValueError, match="grid"):
-        primitives.mos(new_layout(), "offgrid", "nmos", 0.423, 0.5, 1)
+@pytest.mark.parametrize("kind, w, l, fingers, rule", [
+    ("nmos", 0.415, 0.5, 1, "difftap.2"),
+    ("pmos", 0.42, 0.495, 1, "poly.1b"),
+    ("nmos", 0.42, 0.5, 0, "at least one"),
+    ("nmos", 0.423, 0.5, 1, "grid"),
+])
+def test_impossible_device_is_refused(kind, w, l, fingers, rule):
+    with pytest.raises(ValueError, match=rule):
+        primitives.mos(new_layout(), "refused", kind, w, l, fingers)
 
 
 @pytest.mark.parametrize("fingers", [2, 6])
