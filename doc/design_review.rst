@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the library and of aaf1m (the architecture of Precella) was reviewed before design work by taking concrete cases through it at the worst corners. The working of findings R1 to R11 and the figures quoted for them are in the design review of the first plan, section Findings, and the plan as it stands is the fixed one. A second review of the plan filed three more cases, C1 to C3, which were checked with the arithmetic and the single-device ngspice runs given below the table. Every limit named here is the specification's.
+The plan of the library and of aaf1m (the architecture of Precella) was reviewed before design work by taking concrete cases through it at the worst corners, and every later change to the plan got the same review. The working of findings R1 to R11 and the figures quoted for them are in the design review of the first plan, section Findings. A second review filed three more cases, C1 to C3, and the review of their fixes found F1 to F6. The layout phase of the plan was then reviewed in turn (L1 to L5). The plan as it stands holds every fix below. Every limit named here is the specification's.
 
-Only the covering tests of R6 exist so far. Every other row names the test or run that will cover it, which is not built yet.
+The covering tests of R6 exist, and so do the time lines of ``make test`` that cover F6 and L5. Every other row names the test or run that will cover it, which is not built yet, and its fix stands on the pending list until that run exists.
 
 .. list-table::
    :header-rows: 1
@@ -17,22 +17,22 @@ Only the covering tests of R6 exist so far. Every other row names the test or ru
    * - R1
      - Every current scales with T/R(T), which is 1.69 at 125 C in silicon, so the first plan's 25 uA for each of eleven OTAs drew about 465 uA at ss_hot and fs_hot against the 300 uA limit.
      - blocking
-     - The current is budgeted at 125 C, with at most 170 uA typical (about 13 uA for each OTA with its CMFB). C3 lowers the cap to 150 uA.
-     - Not built yet: the op bench at every corner and the thermal bench at 125 C.
+     - The current is budgeted at 125 C with the resistor 15 % low (C3), so the typical total is at most 150 uA. That is about 11.8 uA for each OTA with its CMFB and at most 20 uA for the bias block and the VCM divider.
+     - Not built yet: the op bench at every corner and the thermal bench at 125 C with the resistor at both spread limits.
    * - R2
      - The PTAT bias raises the overdrive with temperature. At ss_hot and 3.0 V with the pair's gates at 1.5 V, the first plan's tail kept only 0.12 to 0.16 V, delivered 74 to 84 % of its current, and G fell by 8 to 14 %.
      - blocking
-     - NMOS pair at about 0.28 V overdrive at tt, at least 0.25 V across the tail at ss_hot with every saturation voltage at 1.69 times its tt value, VCM chosen from this study, and no cold floor.
-     - Not built yet: a headroom bench at ss_hot and 3.0 V that prints the tail's drain-source voltage against its saturation voltage, and the thermal bench.
+     - The tail keeps at least 0.25 V at ss_hot and 3.0 V with every saturation voltage at 1.69 times its tt value. Gin sets the overdrive, because its gates sit at 1.5 V, so the input pair runs at about 0.21 V overdrive at tt or has a deep-n-well body tie (L1). VCM is chosen from this study, and there is no cold floor.
+     - Not built yet: the OTA's tail-headroom rows, a headroom bench at ss_hot and 3.0 V that prints the tail's drain-source voltage against its saturation voltage, and the thermal bench.
    * - R3
      - ngspice ignores tc1 and tc2 of res_xhigh_po, so every signed-off run at minus 40 or 125 C sees a flat resistor. A constant-gm bias would look flat there and drift 28 % in silicon, and the current at 125 C reads 1.33 instead of 1.69 times its 27 C value.
      - serious
-     - A thermal bench with a plain resistor carrying the model card's coefficients holds f-3dB, current and headroom at minus 40, 27 and 125 C. The passive corners are at 27 C, and the datasheet states the limit.
-     - Not built yet: the thermal bench, with a test that its resistor gives the model card's value at 27 C and its coefficients at minus 40 and 125 C.
+     - A thermal bench with a plain resistor carrying the combined model card's coefficients, the larger of the kit's two model sets (L2), holds f-3dB, current and headroom at minus 40, 27 and 125 C. The passive corners are at 27 C, and the datasheet states the limit.
+     - Not built yet: the thermal bench, with a test that its resistor gives the combined card's value at 27 C and its coefficients at minus 40 and 125 C.
    * - R4
      - With the passives typical at all five transistor corners, f-3dB stays between 0.90 and 0.99 MHz, and a filter with C3 halved reads 1.26 to 1.37 MHz and 41 to 45 dB at 3 MHz, inside both rows.
      - serious
-     - The passive corners rc_slow and rc_fast at 27 C, where C3 halved moves f-3dB from about 1.13 to 1.55 MHz. A spec entry that still misses is listed, and the design is not moved to catch it.
+     - The passive corners rc_slow and rc_fast at 27 C. The first review put the intact f-3dB at rc_fast near 1.13 MHz and C3 halved near 1.55 MHz. With the MiM spread of L3 the intact figure is near 1.19 MHz, and halving C3 raises it 1.38 times. A spec entry that still misses is listed, and the design is not moved to catch it.
      - Not built yet: fault entries for lvs, spec f3db and spec atten_3mhz at rc_fast, and the ladder comparison.
    * - R5
      - The kit's DRC has no rule for an mcon or via over a gate, so a router via stack moved onto a 20 um gate is clean.
@@ -42,59 +42,59 @@ Only the covering tests of R6 exist so far. Every other row names the test or ru
    * - R6
      - A group with no fingers has a NaN centroid that passes every comparison, and the ring check passes when it finds no pair or mirror.
      - serious
-     - Both checks fail on an empty group, on a finger count other than the primitive's description, and on a number of pairs and mirrors other than the description's.
-     - Unit tests of the centroid check on a member with no finger and on a wrong finger count, and of the guard-ring check on one group more and one fewer than the GDS holds.
+     - Both checks fail on an empty group, on a finger count other than the primitive's description, and on a number of pairs and mirrors other than the description's. The centroid is weighted by gate area, and a group whose fingers differ in W or L fails. The ring check also fails when the ring's tap, li and met1 are not one extracted net, when the tap implant does not suit the devices inside (p+ in the substrate around nmos, n+ in n-well around pmos), and on an open tap ring with no device inside.
+     - Unit tests in tests/test_centroid.py of a member with no finger, a wrong finger count, the weighting by gate area and fingers that differ in W or L. Unit tests in tests/test_ring.py of one group more and one fewer than the GDS holds, a ring that is not one net, a ring of the wrong implant and an open ring around no device.
    * - R7
      - Magic extracts wiring capacitance only. With the first plan's input devices (cgg near 280 fF) each node gained 28 % of C1, f-3dB fell from 0.91 to 0.84 MHz, and a scipy ladder built from extracted capacitances alone was off by up to 6.6 dB below 3 MHz, more than C1 doubled shows.
      - serious
-     - G and the OTA's port capacitances come from an OTA bench, and the predistortion and the scipy model count them, with a grounded parasitic at half its value in a floating element.
+     - G and the OTA's port capacitances come from an OTA bench, and the predistortion and the scipy model count them, with a grounded parasitic at half its value in a floating element. The predistortion also counts each MiM unit's bottom plate (L4). The differential halves of every net are routed side by side, so they see the same wiring capacitance.
      - Not built yet: the OTA bench, and a test of the ladder comparison that fails with C1 doubled and with C1 and C3 swapped.
    * - R8
      - Every ladder capacitor is floating, so node 1 drives three CMFB loops into a few tens of fF and crosses near 80 MHz, above the load-mirror poles. A single OTA loaded with C1 crosses at 1.6 MHz with about 90 degrees.
      - serious
-     - Common-mode stability is measured on the assembled, extracted filter, with a step at every node and the loop broken at node 1 while the others stay closed.
-     - Not built yet: the cmfb bench on the extracted filter.
+     - The CMFB is designed for tens of fF and three loops in parallel. Common-mode stability is measured on the assembled, extracted filter, with a step at every node and the loop broken at node 1 while the others stay closed.
+     - Not built yet: the cmfb bench on the extracted filter, and the settle check of C2.
    * - R9
      - The first plan asked 70 nV/sqrt(Hz) for each OTA, below the 73 nV/sqrt(Hz) of the input pair alone, while the ladder's noise gain (about 3.2 MHz equivalent) lets the 300 uVrms row allow about 168 nV/sqrt(Hz).
      - serious
-     - At most 128 nV/sqrt(Hz) for each OTA at 27 C, flicker corner at or below 50 kHz, and the gate area sized from the integrated noise.
+     - At most 128 nV/sqrt(Hz) equivalent for each OTA at 27 C, taken on its total in-band noise with flicker included (F5), a flicker corner at or below 50 kHz, and the gate area sized from the integrated noise.
      - Not built yet: the noise bench at every corner and an OTA noise bench at 27 C.
    * - R10
      - The kit varies the MiM edge by 0.095 um on each side, so a 3 um unit spreads by plus 18 and minus 16 %, and the fast crossing reached 1.21 MHz and 39.6 dB at 3 MHz.
      - minor
-     - Units of at least 4 um on a side.
-     - Not built yet: a unit test of the capacitor array's unit size.
+     - Every capacitor uses one common unit of at least 4 um on a side. The sizing module picks its two sides on the 5 nm grid so that the worst rounding error over the five capacitors stays under 2 %.
+     - Not built yet: a unit test of the sizing module's unit size and rounding error.
    * - R11
      - Gin and Gs cannot share one pair on a differential input, so single-pair cells need eleven OTAs against the request's ten.
      - minor
      - Recorded as a deviation, and the power and noise budgets count eleven.
      - Not built yet: a unit test of the filter schematic's instance count.
    * - C1
-     - The plan gives no input common-mode range. Benches that bias the input at VCM never run Gin at the front end's VDD/2, which is 1.5 V at 3.0 V, and there Gin's tail keeps 0.24 V at ss and 125 C when the resistor is also 15 % low.
+     - The plan gave no input common-mode range. Benches that bias the input at VCM never run Gin at the front end's VDD/2, which is 1.5 V at 3.0 V, and there a W/L 3/4 Gin keeps only 0.24 V across its tail at ss and 125 C when the resistor is also 15 % low.
      - minor
-     - The input common mode is VDD/2 of the supply (1.5 to 1.8 V). The ac, hd3, noise and op benches drive the input there and not at VCM, and Gin's pair is sized to keep 0.25 V across its tail with its gates at 1.5 V at ss and 125 C with the resistor 15 % low.
+     - The input common mode is VDD/2 of the supply (1.5 to 1.8 V). The ac, noise, hd3, op, mc and psrr benches drive the input there and not at VCM. Gin keeps 0.25 V across its tail with its gates at 1.5 V at ss and 125 C with the resistor 15 % low, with its pair sized as L1 and F4 require.
      - Not built yet: the benches' input at VDD/2, and a headroom case of the thermal bench with Gin's gates at 1.5 V.
    * - C2
      - A common-mode oscillation of the parallel CMFB loops at node 1 or x2 (at ff_cold, say), or a bias core left in its zero-current state, passes every binding row. The ac, noise and op benches linearise about or solve for an operating point, HD3 is read differentially, where a symmetric common-mode swing cancels, and pm_deg is a stretch row.
      - serious
-     - A gating check on the extracted filter at every corner ramps the supply and then steps the common mode of each node in turn. It fails unless the supply current and every node's common mode settle to their operating values.
-     - Not built yet: the settle check, with tests of a trace that settles just outside its tolerance, a trace that rings and a missing trace.
+     - A gating check on the extracted filter at every corner ramps the supply and then steps the common mode of each node in turn. It fails unless the supply current and every node's common mode settle to their operating values. F1 sets its ramps and leakage load.
+     - Not built yet: the settle check, with tests of a trace that settles just outside its tolerance, a trace that rings and a missing trace, and the start-up fault of F1.
    * - C3
-     - The current follows 1/R, and R has a process spread of plus or minus 15 %. With R 15 % low, 170 uA typical becomes 338 uA at 125 C (170 times 1.69, divided by 0.85). No planned run sees it, because rc_fast is at 27 C (about 200 uA), the hot corners have a flat resistor (about 226 uA) and the thermal bench uses the nominal resistor (287 uA).
+     - The current follows 1/R, and R has a process spread of plus or minus 15 %. With R 15 % low, 170 uA typical becomes 338 uA at 125 C (170 times 1.69, divided by 0.85). No planned run sees it, because rc_fast is at 27 C (about 200 uA), the hot corners have a flat resistor (about 226 uA) and the thermal bench used the nominal resistor (287 uA).
      - blocking
      - The typical current is capped at 150 uA (about 11.8 uA for each OTA with its CMFB, at most 20 uA for the bias block and VCM divider), which gives 298.6 uA in that case. The thermal bench runs with the resistor at both spread limits, at ss and ff, at 3.0 and 3.6 V, and holds current and headroom there.
-     - Not built yet: the thermal bench with the resistor spread.
+     - Not built yet: the thermal bench with the resistor spread, and the op bench at every corner.
 
-The collapse that was filed with C1 does not occur with the planned pair, so only the missing range stands as a finding. In the single-device ngspice decks of doc/review/c1 of nfet_g5v0d10v5 with W/L of 3/4, bulk at ground, drain at 1.5 V and an ideal current sink at the source, the device carries 2.55 uA at tt and 27 C with a gm/Id of 7.3 per volt (0.28 V overdrive, G of 9.3 uS). With the gates at 1.5 V its source, which is the tail's drain, sits at 0.32 V there and at 0.27 V at ss and 125 C with 1.69 times the current. Its gate-source voltage at ss and 125 C is 1.23 V, whereas VCM at 1.8 V with 0.25 V across the tail would need 1.55 V, so tail headroom does not push VCM to 1.8 V. With 1.69/0.85 times the current (the resistor 15 % low) the source falls to 0.24 V. A 6/8 device reads 0.33, 0.28 and 0.25 V in the same three runs.
+The collapse that was filed with C1 does not occur with the pair that the plan held then (W/L 3/4 at 2.55 uA a device), so only the missing range stood as a finding. The single-device ngspice decks in doc/review/c1 hold nfet_g5v0d10v5 with bulk at ground, drain at 1.5 V and an ideal current sink at the source, and print the source voltage of a W/L 3/4 and a 6/8 device. In doc/review/c1/pair_tt_27_ref.sp (tt, 27 C, 2.55 uA) the 3/4 device has a gm/Id of 7.3 per volt (0.28 V overdrive, G of 9.3 uS), and with its gate at 1.5 V its source, which is the tail's drain, sits at 0.32 V. In doc/review/c1/pair_ss_125_silicon.sp (ss, 125 C, 1.69 times the current) it sits at 0.27 V. The gate-source voltage there is 1.23 V, whereas VCM at 1.8 V with 0.25 V across the tail would need 1.55 V, so tail headroom does not push VCM to 1.8 V. In doc/review/c1/pair_ss_125_silicon_rlow.sp (1.69/0.85 times the current, the resistor 15 % low) the source falls to 0.24 V. The 6/8 device reads 0.33, 0.28 and 0.25 V in the same three decks.
 
-C3 is arithmetic on the plan's own figures. T/R(T) at 125 C from the model card's coefficients is 1.692, so 170 uA becomes 287.7 uA with the nominal resistor and 338.4 uA with the resistor 15 % low. The 150 uA cap leaves 1.4 uA of margin in that case, before any rise of the bias current with the supply, which the thermal bench at 3.6 V must show. In the single-device ngspice decks of doc/review/c3, a 0.35 by 20 um res_xhigh_po reads 147.29 kOhm in the kit's tt section, 125.20 kOhm in ll and 169.38 kOhm in hh (minus and plus 15.0 %), and within 0.03 % of these at 125 C.
+C3 is arithmetic on the plan's own figures. T/R(T) at 125 C from the model card's coefficients is 1.692, so 170 uA becomes 287.7 uA with the nominal resistor and 338.4 uA with the resistor 15 % low, and 150 uA becomes 298.6 uA in the latter case. That leaves 1.4 uA of margin before any rise of the bias current with the supply, which the thermal bench at 3.6 V must show. In the decks doc/review/c3/res_tt_27.sp, res_ll_27.sp and res_hh_27.sp, a 0.35 by 20 um res_xhigh_po reads 147.29 kOhm in the kit's tt section, 125.20 kOhm in ll and 169.38 kOhm in hh (minus and plus 15.0 %). The same decks at 125 C (res_tt_125.sp, res_ll_125.sp and res_hh_125.sp) read within 0.03 % of these.
 
-C2 was checked against the bench and check tables of the architecture of Precella (sections Schematics and benches, and Own checks) and the specification's rows, where the CMFB phase margin is the only common-mode figure and is a stretch row. The supply ramp promised in section OTA has no bench. No run was made for C2.
+C2 was checked against the bench and check tables of the architecture of Precella (sections Schematics and benches, and Own checks) and the specification's rows, where the CMFB phase margin is the only common-mode figure and is a stretch row. The supply ramp promised in section OTA had no bench. No run was made for C2.
 
 Review of the changes for C1 to C3
 ----------------------------------
 
-The fixes for C1 to C3 change the plan, so they were reviewed on their own against the request and the plan. The review found the faults below. Each adopted fix is a rule for the OTA, the bias block and their benches, which are not built yet, and stands on the pending list until its covering run exists. The figures come from single-device and small-circuit ngspice runs and a scipy model of the ideal ladder made for the review in a scratch folder. Those decks are not kept in the project, so the figures are quoted as estimates.
+The fixes for C1 to C3 change the plan, so they were reviewed on their own against the request and the plan. Each adopted fix is a rule for the OTA, the bias block and their benches. The figures of F2 and F4 come from single-device decks kept in doc/review/c1 and doc/review/f4, which are given below the table. The review's other figures, those of F1, F3 and F5 and of the margin in the last paragraph, came from runs and a scipy model whose decks are not in the project, so they were dropped and only the failing cases are described.
 
 .. list-table::
    :header-rows: 1
@@ -106,34 +106,152 @@ The fixes for C1 to C3 change the plan, so they were reviewed on their own again
      - Fix
      - Covered by
    * - F1
-     - A weak-inversion beta multiplier with no start-up circuit starts in ngspice with a 1 us and with a 10 ms supply ramp at every corner tried, so the C2 ramp passes a core that has lost its start-up circuit. With about 0.7 nA of leakage on its gate node the same core stays off at ss and minus 40 C.
+     - A weak-inversion beta multiplier with no start-up circuit starts in ngspice from both a fast and a slow supply ramp at every corner tried, so the C2 ramp passes a core that has lost its start-up circuit. With a small leakage on its gate node the same core stays off at the slow cold corner.
      - serious
      - The settle check ramps the supply in 1 us and in 10 ms, with a stated leakage load of about 1 nA on the core's gate nodes, states its step size, tolerance and time window, and takes the expected values from the op bench's limits. A planted fault disconnects the start-up circuit and must fail it.
      - Not built yet: the settle check and its start-up fault.
    * - F2
-     - C1's headroom condition (0.25 V across Gin's tail with its gates at 1.5 V at ss and 125 C with the resistor 15 % low) exists only in silicon. The signed-off hot corners have a flat resistor and give 0.31 V, and with the model card's coefficient and the resistor 15 % low a W/L 3/4 pair gives 0.24 V.
+     - C1's headroom condition (0.25 V across Gin's tail with its gates at 1.5 V at ss and 125 C with the resistor 15 % low) exists only in silicon. The signed-off hot corners have a flat resistor and leave a W/L 3/4 pair above the floor, while the model card's coefficient and the resistor 15 % low take it below.
      - serious
      - The thermal bench also drives Gin at VDD/2 and holds the tail margin at ss and 125 C with the resistor 15 % low. The mc and psrr benches drive the input at VDD/2 as well.
      - Not built yet: the thermal bench.
    * - F3
-     - Meeting C1 by resizing Gin's pair alone (W/L 4/4 at 1.92 uA) costs about 6 dB of HD3 (minus 43.5 dB for the bare pair at ss and minus 40 C with the resistor 15 % high) and lets Gin's G drift 3 % against the other cells, about 0.55 dB of DC gain against the 0.2 dB budget.
+     - Meeting C1 by resizing Gin's pair alone costs HD3 and lets Gin's G drift against the other cells by more than the gain-matching budget allows.
      - serious
-     - All eleven OTAs stay one cell. The OTA study weighs a body tie of the input pair to its source in a deep-n-well p-well (0.33 V across the tail at W/L 3/4 in the same case) against a longer pair, and records the choice.
+     - All eleven OTAs stay one cell. The OTA study weighs a body tie of the input pair to its source in a deep-n-well p-well against a longer pair, and records the choice.
      - Not built yet: the OTA study and the headroom bench.
    * - F4
-     - G ro of at least 300 cannot be met at 125 C with a W/L 3/4 input pair, whatever its load, because the pair's own gm/gds falls to about 230 there with the resistor 15 % low. W/L 6/8 gives about 730.
+     - G ro of at least 300 cannot be met at 125 C with a W/L 3/4 input pair, whatever its load, because the pair's own gm/gds falls below 300 there with the resistor 15 % low.
      - serious
      - The input pair is at least 8 um long, or cascoded with the cascode's saturation voltage counted in the headroom study.
      - Not built yet: the OTA bench for G ro at every corner.
    * - F5
-     - With every OTA at exactly 128 nV/sqrt(Hz) white and a 50 kHz flicker corner, the integrated noise reaches about 299 uVrms at ss and 125 C with the resistor 15 % high and the capacitors 12 % high, a corner that no signed-off run simulates.
+     - With every OTA exactly at the white-noise budget of R9 and at the highest flicker corner it allows, the integrated noise comes close to the noise row's limit at the slow hot corner with the resistor and the capacitors at their high spread limits, a corner that no signed-off run simulates.
      - minor
      - The noise budget of an OTA is set on its total in-band noise, flicker included, at about 128 nV/sqrt(Hz) equivalent.
      - Not built yet: the OTA noise bench at 27 C and the noise bench at every corner.
    * - F6
-     - The CI budget of 5, 5 and 50 minutes holds no time for the own checks, the settle check at seven corners or the thermal bench at 24 points.
+     - The first CI budget (5 minutes for set-up and unit tests, 5 for layout and views, 50 for signoff) held no time for the own checks, the settle check at seven corners or the thermal bench's whole grid.
      - minor
-     - The own checks get a measured slot in CI, and runs that do not fit move to make crossings.
-     - The CI times of each part, measured on every run of the test target.
+     - The own checks get 5 minutes of their own and the signoff runs 45. A run that does not fit, such as the thermal bench's whole grid, moves to make crossings and keeps a short form in CI. ``make test`` prints the time of each part on every run.
+     - The time lines that ``make test`` prints, collected in section CI times.
 
-The review found that the 150 uA cap of C3 holds its case with about 3 % of margin (the simulated bias core rises 1.934 times at ff, 125 C, 3.6 V and the resistor 15 % low), and that an input common mode at VDD/2 does not collide with the VCM that the headroom study may choose.
+The F2 figures come from two decks with the device's gate and drain at 1.5 V at ss and 125 C. In doc/review/c1/pair_ss_125_flatR.sp, with 1.33 times 2.55 uA (the flat resistor of the signed-off corners), the source of a W/L 3/4 device reads 0.310 V. In doc/review/c1/pair_ss_125_silicon_rlow.sp, with 1.69/0.85 times the current (the model card's coefficient and the resistor 15 % low), it reads 0.242 V, and a 6/8 device reads 0.253 V.
+
+The F4 figures come from doc/review/f4/pair_gain_ss_125_rlow.sp and doc/review/f4/pair_gain_tt_125_rlow.sp, which doc/review/f4/make_decks.py writes. Each deck holds a W/L 3/4 and a 6/8 device at 125 C with gate and drain at 1.5 V and 2.55 uA times 1.6922/0.85 at the source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Deck
+     - W/L
+     - gm (uS)
+     - gds (nS)
+     - gm/gds
+   * - pair_gain_ss_125_rlow.sp
+     - 3/4
+     - 20.15
+     - 94.8
+     - 213
+   * - pair_gain_ss_125_rlow.sp
+     - 6/8
+     - 20.29
+     - 30.5
+     - 665
+   * - pair_gain_tt_125_rlow.sp
+     - 3/4
+     - 20.40
+     - 97.2
+     - 210
+   * - pair_gain_tt_125_rlow.sp
+     - 6/8
+     - 20.43
+     - 31.5
+     - 648
+
+The review's own estimates (about 230 and 730) came from decks that are not kept. The kept decks read lower, and the conclusion stands, because a 4 um pair stays under 300 at both corners whatever its load and an 8 um pair clears 300 by more than twice.
+
+The review also found that the 150 uA cap of C3 holds its case with a small margin when the bias core's rise with the supply is counted, and that an input common mode at VDD/2 does not collide with the VCM that the headroom study may choose. The figures for that margin were dropped because their decks are not in the project, and the thermal bench at 3.6 V must show it.
+
+Review of the layout plan
+-------------------------
+
+The layout phase of the plan and its changed budgets got the same review. The working of L1 to L5 and the figures quoted for them are in the design review of the first plan, section Review of the layout plan. L2 and L5 were in part wrong for the sign-off runs, which load the kit's combined models, and the table gives the plan's answer to each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A W/L 5/8 input pair at 0.29 V overdrive and 2.87 uA a device, with gates and drains at 1.5 V, leaves its common source at 0.227 V at ss and 125 C with 1.5 times the current, and at 0.195 V with the resistor also 15 % low, under the 0.25 V floor.
+     - blocking
+     - The input pair runs at about 0.21 V overdrive (W/L 7/8 keeps 0.327 and 0.304 V in the same two cases), or has a deep-n-well body tie, as the OTA study weighs. HD3 at the cold corner falls to about minus 48 dB and the gate capacitance rises to about 118 fF, and both are counted.
+     - Not built yet: the OTA's tail-headroom rows with Gin's gates at 1.5 V, and the thermal bench at 125 C with the resistor 15 % low.
+   * - L2
+     - The review found that ngspice applies the resistor's temperature coefficient with the kit's libs.tech/ngspice models (163.6, 147.3 and 129.9 kOhm at minus 40, 27 and 125 C) and read tc1 as minus 1.47e-3. The sign-off runs load the combined models, where the resistor reads 147.3 kOhm at all three temperatures, and the combined card's tc1 is minus 1.47e-3 less 5e-7 times the 2000 ohm sheet value, which is minus 2.47e-3.
+     - serious, in part wrong
+     - The plan names both model sets. The thermal bench keeps the combined card's larger coefficient, so the current budget stays the conservative one.
+     - Not built yet: the thermal bench's test that its plain resistor follows the combined card's coefficients.
+   * - L3
+     - The kit's corner files give camimc of 1.778 and 2.231 fF/um2 and cpmimc of 0.03 and 0.35 fF/um, so a 4 um unit spreads by minus 15.6 and plus 15.4 %. For 0.91 MHz at tt, rc_fast comes near 1.19 MHz and rc_slow near 0.715 MHz, which leaves about 1 % of margin at each end of the window.
+     - serious
+     - The frequency budget is taken from the corner files, the tt point is set for equal margin at both passive corners, and the untrimmed margin is stated as about 1 %. No row is changed.
+     - Not built yet: spec f3db at rc_slow and rc_fast, and the margin printed in the datasheet.
+   * - L4
+     - Antiparallel halves interleaved unit by unit put bottom plates of different nets side by side. capm.2b needs 1.2 um between such plates (1.48 um capm to capm) and keeps any other met3 clear of a plate, and each 4 um unit's plate adds about 0.93 fF to substrate.
+     - serious
+     - The halves are interleaved in common centroid by rows, so neighbours in a row share a bottom plate, with the wider spacing between rows of different halves and a ring of dummy units around each array. The plate capacitance is counted in predistortion at half its value.
+     - Not built yet: drc of the MiM arrays in the primitive sweep, the centroid check on the capacitor arrays, and the predistortion test.
+   * - L5
+     - Loading sky130.lib.spice from libs.tech/ngspice took 36 to 51 s a run, which the CI budget did not count. The sign-off runs load the combined models instead, and the landed primitive sweep ran 55 bench runs in 8 s.
+     - serious, wrong for the sign-off runs
+     - None, because the sign-off runs do not load that model set. The time lines of ``make test`` show the cost on every run.
+     - The time lines that ``make test`` prints, collected in section CI times.
+
+CI times
+--------
+
+``make test`` runs the parts below in order and prints a line "time: PART N s" after each. The budget is the plan's, 60 minutes on two cores in all. The times are taken from ``bash .ci/run`` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 20 16
+
+   * - Part
+     - What it runs
+     - Budget
+     - Time (s)
+   * - set-up
+     - the virtual environment and the Python packages
+     - 5 min with the unit tests
+     - FILL
+   * - unit tests
+     - pytest on tests/
+     - 5 min with the set-up
+     - FILL
+   * - layout build
+     - ``make aaf1m``, which builds the primitive cells so far
+     - 5 min with the views
+     - FILL
+   * - own layout checks
+     - the centroid and ring checks of every primitive
+     - 5 min
+     - FILL
+   * - signoff primitives
+     - ``signoff run signoff/primitives.toml``
+     - 45 min with aaf1m
+     - FILL
+   * - signoff aaf1m
+     - ``signoff run signoff/aaf1m.toml``
+     - 45 min with the primitives
+     - FILL
+   * - total
+     - ``bash .ci/run``
+     - 60 min
+     - FILL

@@ -1,7 +1,7 @@
 Primitive cells
 ===============
 
-The primitive cells are the devices, the input pair and the two mirrors from which the OTA of aaf1m is built. Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 (nmos) or sky130_fd_pr__pfet_g5v0d10v5 (pmos), and every finger is one instance with its own w and l in um, with no m= and no nf=. The schematics are in cells/CELL.spice, one subcircuit a file, written apart from the layout. The testbenches are in benches/, and signoff/primitives.toml holds one bench and one specification row for each cell.
+The primitive cells are the devices, the input pair and the two mirrors from which the OTA of aaf1m is built. Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 (nmos) or sky130_fd_pr__pfet_g5v0d10v5 (pmos), and every finger is one instance with its own w and l in um, with no m= and no nf=. The schematics are in cells/CELL.spice, one subcircuit a file, written apart from the layout. The testbenches are in benches/, and signoff/primitives.toml holds the benches and the rows.
 
 Cells
 -----
@@ -30,113 +30,150 @@ Cells
      - nmos, 4 fingers of W 1.5, L 8 for each of a (inp, outp) and b (inn, outn), sources on tail; 2 dummies on tail
    * - mirror_n
      - in out vss
-     - nmos 1:1, 4 fingers of W 2, L 4 for the diode and for the output; 2 dummies on vss
+     - nmos 1:1, 4 fingers of W 8, L 4 for the diode and for the output; 2 dummies on vss
    * - cascode_mirror_p
      - in out vdd
-     - pmos, 4 fingers of W 2, L 4 for each of m1 to m4 (m1 and m2 at vdd, cascodes m3 and m4 on inner nets a and b); 2 dummies on vdd, 4 on a, 2 on b
+     - pmos, 4 fingers of W 8, L 4 for each of m1 to m4 (m1 and m2 at vdd, cascodes m3 and m4 on inner nets a and b); 2 dummies on vdd, 4 on a, 2 on b
 
 The body of an nmos is the substrate ring (b or vss) and that of a pmos the n-well ring (b or vdd). Dummies have drain, gate and source on one net, so LVS drops them on both sides, and they stay in the schematics for their capacitance.
 
 Operating point of the benches
 ------------------------------
 
-Every bench biases its cell as the OTA does. An input device carries 2.8 uA, and an OTA's tail carries 5.6 uA of the 11.8 uA that the current budget leaves for each OTA with its CMFB (design review, finding C3). The input common mode is VDD/2, as finding C1 of the design review sets it, and the output common mode VCM, which is not chosen yet, is taken as VDD/2 too.
+Every bench biases its cell as the OTA does. An input device carries 2.8 uA at 27 C, and an OTA's tail carries 5.6 uA of the 11.8 uA that the current budget leaves for each OTA with its CMFB. The input common mode is VDD/2, and the output common mode VCM, which is not chosen yet, is taken as VDD/2 too.
+
+The PTAT core sets every current to I = n UT ln(K)/R, so the current follows T/R(T). Each corner of signoff/primitives.toml carries two parameters from precella/bias.py, and the mirror and pair benches scale their currents by them. iscale is T over 300.15 K, which is what ngspice gives, because it holds res_xhigh_po flat in temperature with the kit's combined models. iscale_si also divides by R(T)/R(27 C) from the model card's coefficients (tc1 of minus 2.47e-3 and tc2 of 2.7e-6), which is what silicon gives. A test holds the file's values to the module.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 30 35 35
+
+   * - Corner
+     - iscale
+     - iscale_si
+   * - tt (27 C)
+     - 1
+     - 1
+   * - ss_hot, fs_hot (125 C)
+     - 1.3265
+     - 1.6922
+   * - ff_cold, sf_cold (minus 40 C)
+     - 0.7768
+     - 0.6596
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
 
    * - Bench
-     - Bias
+     - Bias and figures
    * - CELL_id (8 devices)
-     - The gate is driven by one diode-connected kit finger of the cell's own size that carries 1.4 uA per square (1.176 uA for W 0.42, L 0.5 and 1.75 uA for W 5, L 4). Source and body are on their rail, and the drain is held at VDD/2. For a pmos the magnitude is printed.
+     - The gate is driven by one diode-connected kit finger of the cell's own size that carries 1.4 uA per square (1.176 uA for W 0.42, L 0.5 and 1.75 uA for W 5, L 4). Source and body are on their rail, and the drain is held at VDD/2. For a pmos the magnitude of the drain current is printed.
    * - mirror_n_ratio
-     - 5.6 uA into in. The output is the common source of eight kit fingers of W 1.5, L 8 with their gates at VDD/2, which is where the input pair puts the tail.
+     - Two copies, 5.6 uA times iscale and times iscale_si into in. Each output is the common source of eight kit fingers of W 1.5, L 8 with their gates at VDD/2, which is where the input pair puts the tail. Prints the ratio errors of both copies, and the output resistance of the first from its admittance at 1 Hz with the common source held at ac ground by a 1 F capacitor. va_v is that resistance times the output current.
    * - cascode_mirror_p_ratio
-     - 2.8 uA out of in, which is one load branch. The output is held at VDD/2.
+     - Two copies, 2.8 uA times iscale and times iscale_si out of in, which is one load branch. The output is held at VDD/2. Prints the ratio errors and the output resistances from the admittance at 1 Hz.
    * - pair_n_offset
-     - 5.6 uA ideal tail, both drains held at VDD/2, common mode at VDD/2. A behavioural source steers the differential input until both drain currents are equal, and that input is printed.
-
-The gate of a device cell comes from a finger of its own size because the corners of the kit move short and long devices apart. In a scratch copy of its bench with the gate driven from four fingers of W 2, L 4 at 2.8 uA instead, the same command gave nmos_min_f1 1.39 uA at fs_hot and 8.88 uA at sf_cold (3.76 uA at tt), a spread of 6.4 that says nothing about the drawn cell. With the gate from its own size, the figure departs from the nominal only through the drain voltage on the schematic, so the row mainly tests the drawn device after extraction.
+     - 5.6 uA times iscale in an ideal tail, both drains held at VDD/2, common mode at VDD/2. A behavioural source steers the differential input until both drain currents are equal, and that input is printed. An ac run then reads the slope of Ia minus Ib against the differential input at that point.
+   * - pair_n_gm
+     - Two pairs, each with its own ideal tail of 5.6 uA times iscale, inputs at VDD/2 with 1 V ac differential. G is half the slope of Ia minus Ib, and the row takes G1/G2 minus one.
+   * - pair_n_cap, mirror_n_cap, cascode_mirror_p_cap
+     - The cell at its operating point, driven at 1 MHz on one port while the other is held at ac ground. The capacitance is the imaginary part of the port admittance over 2 pi f. mirror_n's output is held at 0.4 V, near the common source of the input pair.
 
 Limits
 ------
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 34 12 12 12
+   :widths: 30 14 14 12 30
 
    * - Row
-     - Figure
      - Min
      - Max
      - Unit
-   * - nmos_min_f1_id
-     - nmos_min_f1_id.id_ua
-     - 1.14
-     - 2.26
+     - Judged
+   * - nmos_min_f1_id, nmos_min_f4_id
+     - 1.14, 4.53
+     - 2.26, 9.04
      - uA
-   * - nmos_min_f4_id
-     - nmos_min_f4_id.id_ua
-     - 4.53
-     - 9.04
+     - every corner
+   * - nmos_large_f1_id, nmos_large_f4_id
+     - 1.25, 4.98
+     - 2.48, 9.94
      - uA
-   * - nmos_large_f1_id
-     - nmos_large_f1_id.id_ua
-     - 1.25
-     - 2.48
+     - every corner
+   * - pmos_min_f1_id, pmos_min_f4_id
+     - 0.915, 3.66
+     - 1.82, 7.31
      - uA
-   * - nmos_large_f4_id
-     - nmos_large_f4_id.id_ua
-     - 4.98
-     - 9.94
+     - every corner
+   * - pmos_large_f1_id, pmos_large_f4_id
+     - 1.25, 4.99
+     - 2.49, 9.96
      - uA
-   * - pmos_min_f1_id
-     - pmos_min_f1_id.id_ua
-     - 0.915
-     - 1.82
-     - uA
-   * - pmos_min_f4_id
-     - pmos_min_f4_id.id_ua
-     - 3.66
-     - 7.31
-     - uA
-   * - pmos_large_f1_id
-     - pmos_large_f1_id.id_ua
-     - 1.25
-     - 2.49
-     - uA
-   * - pmos_large_f4_id
-     - pmos_large_f4_id.id_ua
-     - 4.99
-     - 9.96
-     - uA
-   * - mirror_n_ratio
-     - mirror_n_ratio.ratio_error_pct
+     - every corner
+   * - mirror_n_ratio, mirror_n_ratio_si
      - -5
      - 5
      - %
-   * - cascode_mirror_p_ratio
-     - cascode_mirror_p_ratio.ratio_error_pct
+     - every corner
+   * - mirror_n_va
+     - 12.9
+     -
+     - V
+     - every corner
+   * - cascode_mirror_p_ratio, cascode_mirror_p_ratio_si
      - -5
      - 5
      - %
-   * - pair_n_offset (40 samples, every sample)
-     - pair_n_offset.offset_mv
-     - -24
-     - 24
+     - every corner
+   * - cascode_mirror_p_rout, cascode_mirror_p_rout_si
+     - 33.0
+     -
+     - MOhm
+     - every corner
+   * - pair_n_offset
+     - -6.0
+     - 6.0
      - mV
-
-Every row applies at all five corners of the file. The offset row is judged on 40 fixed-seed mismatch samples at tt.
+     - 40 samples at tt, every sample
+   * - pair_n_offset_3sigma
+     - -6.0
+     - 6.0
+     - mV
+     - 40 samples at tt, mean plus and minus 3 sigma
+   * - pair_n_slope
+     - 0
+     -
+     - uS
+     - every corner
+   * - pair_n_g_mismatch
+     - -1.90
+     - 1.90
+     - %
+     - 40 samples at tt, mean plus and minus 3 sigma
+   * - pair_n_cin, pair_n_cout
+     - 49.8, 7.89
+     - 99.4, 15.7
+     - fF
+     - every corner
+   * - mirror_n_cin, mirror_n_cout
+     - 362, 47.2
+     - 722, 94.2
+     - fF
+     - every corner
+   * - cascode_mirror_p_cin, cascode_mirror_p_cout
+     - 247, 32.1
+     - 493, 64.0
+     - fF
+     - every corner
 
 Device current
 ~~~~~~~~~~~~~~
 
-The nominal current of a device cell is its current at tt on the schematic, which is the value the OTA design takes from the kit's model at this bias. It is not the number of fingers times the reference finger's current, because the cell's drain sits at VDD/2 and the reference's at its own gate voltage, and a short channel conducts more at the higher drain voltage (1.36 times for the 0.5 um nfet at tt). G is half the gm of an input device and follows the square root of its current. The filter's window of 0.70 to 1.19 MHz around the 0.91 MHz of tt therefore tolerates a current of 0.59 to 1.71 times its nominal at most, and only if nothing else moved. The row uses a narrower window, from the nominal divided by the square root of 2 to the nominal times the square root of 2, rounded inwards to three digits, so that a drawn width halved or doubled falls outside it at tt wherever the current follows the width. The width of the window is a judgement set by that factor-of-2 rule, and the OTA's need only bounds it.
+The nominal current of a device cell is its current at tt on the schematic. It is not the number of fingers times the reference finger's current, because the cell's drain sits at VDD/2 and the reference's at its own gate voltage, and a short channel conducts more at the higher drain voltage (1.36 times for the 0.5 um nfet at tt). The row runs from the nominal divided by the square root of 2 to the nominal times the square root of 2, rounded inwards to three digits, so that a drawn width halved or doubled falls outside it at tt wherever the current follows the width. The width of the window is a judgement set by that factor-of-2 rule. A minimum-length nfet is not used to copy a current at the OTA's drain voltage.
 
-The first form of these rows took the nominal as fingers times the reference current. It put the minimum nfet cells 1.09 times over their upper limit at ff_cold on the schematic, through the drain-voltage effect above and not through any fault of the cell, and so it was replaced by the tt value before any row gated CI. The finding stands as a design rule: a minimum-length nfet is not used to copy a current at the OTA's drain voltage.
-
-The factor of 2 was tried on a scratch copy of the project with the finger width of every device cell doubled and halved, using the same command at tt. Every changed cell falls outside its row except nmos_min_f1 and nmos_min_f4 with the width doubled. The minimum cells cannot be simulated at W 0.21, which the kit has no model for, so their run fails.
+The factor of 2 was run in the deck doc/review/width/width_tt.sp, which doc/review/width/make_deck.py writes, with every device cell's finger width as drawn, doubled and halved at tt and the bias of the CELL_id benches. Every changed cell falls outside its row except nmos_min_f1 and nmos_min_f4 with the width doubled. The minimum cells have no model at W 0.21, so the deck leaves their halved case out.
 
 .. list-table::
    :header-rows: 1
@@ -179,24 +216,42 @@ The factor of 2 was tried on a scratch copy of the project with the finger width
      - 13.44
      - 3.981
 
-The minimum nfet cells with the width doubled gain only 20 %, because at the same gate voltage a 0.84 um nfet finger of L 0.5 carries about 1.7 times less current per um than the 0.42 um reference in the kit's model. They read 1.911 and 7.644 uA, inside their rows, so these two rows do not catch a doubled width. The row is not narrowed to catch it, because its limit would then be set by the simulated corners alone. LVS compares every device width within 1 %, so a drawn width error is still found there, and the miss is listed here.
+The minimum nfet cells with the width doubled gain only 20 %, because at the same gate voltage a 0.84 um finger of L 0.5 carries about 1.7 times less current per um than the 0.42 um reference in the kit's model. These two rows therefore do not catch a doubled width. The row is not narrowed to catch it, because its limit would then be set by the simulated corners alone. LVS compares every device width within 1 %, so a drawn width error is still found there, and the miss is on signoff/pending.
 
 Mirror ratio
 ~~~~~~~~~~~~
 
-mirror_n is the OTA's tail, and G follows the square root of the tail current, so a ratio error of e moves G and f-3dB by about e/2. The passive corners leave about 5 % of f-3dB margin to the window (0.74 against 0.70 MHz and 1.13 against 1.19 MHz in the hand estimates of the plan). The row gives half of that margin to the tail mirror, so e/2 is at most 2.5 % and e at most 5 %. The half split is a judgement.
+mirror_n is the OTA's tail, and G follows the square root of the tail current, so a ratio error of e moves G and f-3dB by about e/2. An error shared by every cell at one corner is taken up by the bias setting at tt, and only its change from corner to corner eats the f-3dB margin, which the plan puts at about 1 % at the passive corners. The row bounds the error itself at 5 %, a judgement, and the change between corners is judged by the filter's f-3dB rows at those corners. The row holds at the current that ngspice gives at the corner, and a second row holds the same limit at the current that silicon gives. The first tail mirror (4 fingers of W 2, L 4) did not hold at ss_hot at the scaled currents, because its output at the pair's common source (about 0.29 V) left it out of saturation. The fingers were widened to W 8 at the same L, which lowers the saturation voltage by about a factor of 2 and keeps the output resistance, and both rows now hold.
 
-cascode_mirror_p is the OTA's load. Its ratio error does not change G, and it appears as a common-mode current that the CMFB must cancel. The CMFB is not designed yet, so its correction range is not known. The row allows the same 5 % as the tail mirror, which asks the CMFB to cover at most 10 % of the branch current when the two errors have opposite signs. This limit is a judgement. Note that this row does not measure the output resistance, which sets G ro (at least 300 at every corner); no primitive row covers G ro.
+cascode_mirror_p is the OTA's load. Its ratio error does not change G, and it appears as a common-mode current that the CMFB must cancel. The row allows the same 5 % as the tail mirror, a judgement until the CMFB's correction range is known. Its fingers were widened from W 2 to W 8 as well, because at W 2 the cascode left saturation at VDD/2 on a 3.0 V supply with slow PMOS (ss_hot, sf_cold), which cut its output resistance at the silicon current under the row's limit and raised its output capacitance about threefold.
 
-Input pair offset
+Output resistance
 ~~~~~~~~~~~~~~~~~
 
-A DC differential voltage v at the input of a square-law pair lowers its small-signal G by about 0.75 (v/VIDMAX)^2, which gives the sizing module's 1 % near 0.11 VIDMAX. The DC gain of the filter is Gin/(Gs + Gl), so a G lost in one cell is a DC gain error, and the budget is 0.2 dB (2.3 %) at 3 sigma. The row gives half of it, 1.15 %, to this effect and leaves the rest to the mismatch of the current factor and of the tail. The DC input of a cell is taken as twice its own offset, because the node it reads also carries the offsets of the cells that drive it. Both the half split and the factor of 2 are judgements. With the plan's overdrive of 0.28 V, VIDMAX is 0.396 V, so 2 Vos must stay under 0.396 V times the square root of 0.0115/0.75, which is 49 mV, and Vos under 24.5 mV. The limit is 24 mV, and every one of the 40 samples must lie inside it. The limit scales with the pair's overdrive, so a pair that runs below 0.28 V needs a proportionally tighter row.
+G ro is the product of G and the OTA's differential output resistance. With G half the gm of an input device and the differential output resistance twice the resistance r of each output node to ground, G ro equals gm times r. Each output node sees the input device's drain and the load in parallel, and the row gives each half of the conductance that G ro of 300 allows. The load must then show at least 600/gm. At the tt point the plan sets G near 9.1 uS, so gm is 18.2 uS and the load needs 33.0 MOhm. The PTAT bias holds G near constant over temperature, so the limit is the same at every corner. The fault cascode_bypassed takes the cascode out in the schematic and the layout, and the faults check of the signoff run reads 12.6 to 16.0 MOhm at the five corners, so every corner fails this row.
 
-Results on the schematic
+The tail's output resistance does not enter G ro. It sets how far the tail current, and with it G, moves when the common source moves. Gin's pair sits at the front end's common mode VDD/2 and every other pair at VCM, so Gin's G differs from the others by dV/(2 va), where dV is the difference of the two common modes and va is the tail's output resistance times its current. G mismatch between cells is a DC gain error, and the row gives this effect a quarter of the 0.2 dB gain budget (0.58 % of G). VCM is not chosen yet, and the row takes dV as 0.15 V, which is VDD/2 at 3.3 V less a VCM of 1.5 V, the gate voltage that the plan's headroom cases use. The tail then needs va of at least 12.9 V. The quarter split and the 0.15 V are judgements. At ss_hot and sf_cold the tail sits at 0.29 and 0.34 V and reads 4.2 and 12.3 V, so the row is not met there and stands on signoff/pending. The OTA study must hold VCM close to VDD/2 or give the tail more headroom.
+
+Input pair offset and G
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The request sets no figure for the filter's DC offset. The project holds the differential output offset of aaf1m within 10 mV at 3 sigma as its own target. At DC every gyrator forces its two nodes equal, and solving the ladder with an input-referred offset o_k added at each of the eleven OTAs gives an output of one half of the sum of plus or minus o_k, with every cell at weight one half. Independent cells of one sigma then give sqrt(11)/2 = 1.66 times that sigma at the output, so each OTA's input-referred offset must stay within 6.0 mV at 3 sigma. The pair rows hold the bare pair to the whole of that share. The OTA's own row, with its load, will hold the total. pair_n_offset holds every sample within 6.0 mV, which also sees a systematic offset, and pair_n_offset_3sigma holds the mean plus and minus three standard deviations.
+
+The offset loop balances whichever way the gates are wired, so a pair with crossed gates gives an offset of the same size. pair_n_slope reads the slope of Ia minus Ib against the differential input at the balanced point and must be positive. It is about 2G. The fault crossed_gates crosses the gates in the schematic and the layout, which LVS still matches, and the faults check of the signoff run reads the slope at minus 16.5 to minus 20.8 uS, negative at every corner.
+
+The DC gain of the filter is Gin/(Gs + Gl), so the relative gain error from G mismatch between cells has 1.22 times the standard deviation of one cell's G. The pair's current-factor mismatch gets half of the variance of the 0.2 dB budget (2.33 %) at 3 sigma, the tail's current mismatch the other half. One pair may then spread by 1.35 % at 3 sigma, and the difference of two pairs by 1.90 %, which pair_n_g_mismatch holds. The kit's thick-oxide models carry threshold mismatch only, so this row reads the small G change that a threshold offset causes through the current split and no current-factor mismatch. That weakness is on signoff/pending.
+
+Port capacitances
+~~~~~~~~~~~~~~~~~
+
+The port capacitances of the pair and the load feed the predistortion of the filter's capacitors. Magic extracts wiring and junction areas, so these rows see the drawing, and each is held within a factor of the square root of 2 of its extracted value at tt, so that a drawing that doubles or halves a port's capacitance fails. The window is a judgement set by that factor-of-2 rule. The schematic has no junction areas, so its output capacitances are far lower (1.03 fF for the pair at tt against 11.1 fF extracted).
+
+By hand, with Cox of 2.977 fF/um2 (toxe of 11.6 nm in the kit's model) and an overlap of 0.275 fF/um, each input device of pair_n (48 um2) has 96.9 fF from gate to source in saturation and 1.65 fF to its drain. The differential input capacitance is half of their sum, 49.3 fF. The schematic reads 52.7 fF at tt, and the extracted pair 70.3 fF, of which the difference is wiring. mirror_n's eight gates (256 um2) give about 535 fF by the same rule, and the schematic reads 481 fF at tt.
+
+Results after extraction
 ------------------------
 
-Each value was made by ``signoff sim signoff/primitives.toml BENCH --schematic --corner CORNER``, one command for each bench and corner, on the schematics and benches of this revision. The figures on the extracted layouts are in the report of ``signoff run signoff/primitives.toml`` (build/signoff/primitives/report.json), which CI makes on every run.
+Each value below comes from ``signoff run signoff/primitives.toml`` of this revision, on the netlists extracted from the layouts (build/signoff/primitives/spec/values.csv).
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +286,7 @@ Each value was made by ``signoff sim signoff/primitives.toml BENCH --schematic -
      - 7.031
      - 7.039
      - 7.028
-     - 7.039
+     - 7.040
    * - pmos_min_f1_id (uA)
      - 1.293
      - 1.270
@@ -257,27 +312,87 @@ Each value was made by ``signoff sim signoff/primitives.toml BENCH --schematic -
      - 7.008
      - 7.095
    * - mirror_n_ratio (%)
-     - -2.61
-     - -4.87
+     - -1.25
+     - -2.96
+     - -0.80
      - -1.75
-     - -3.80
-     - -1.77
+     - -0.93
+   * - mirror_n_ratio_si (%)
+     - -1.25
+     - -4.71
+     - -0.75
+     - -1.63
+     - -1.24
+   * - mirror_n_va (V)
+     - 17.9
+     - 4.20
+     - 32.0
+     - 12.3
+     - 21.7
    * - cascode_mirror_p_ratio (%)
-     - -0.0083
-     - -0.021
-     - -0.0063
-     - -0.099
-     - -0.0048
-   * - pair_n_offset (mV), 40 samples
-     - -3.52 to 4.65, sigma 1.66
-     -
-     -
-     -
-     -
+     - -0.005
+     - -0.007
+     - -0.005
+     - -0.010
+     - -0.003
+   * - cascode_mirror_p_rout (MOhm)
+     - 4806
+     - 2108
+     - 6817
+     - 1440
+     - 3965
+   * - cascode_mirror_p_rout_si (MOhm)
+     - 4806
+     - 1282
+     - 7899
+     - 2195
+     - 2949
+   * - pair_n_slope (uS)
+     - 18.73
+     - 16.53
+     - 20.79
+     - 20.14
+     - 16.97
+   * - pair_n_cin (fF)
+     - 70.34
+     - 70.31
+     - 70.40
+     - 70.84
+     - 69.84
+   * - pair_n_cout (fF)
+     - 11.14
+     - 11.20
+     - 11.11
+     - 11.06
+     - 11.22
+   * - mirror_n_cin (fF)
+     - 511.1
+     - 506.6
+     - 515.4
+     - 513.9
+     - 507.9
+   * - mirror_n_cout (fF)
+     - 66.7
+     - 76.2
+     - 62.4
+     - 61.3
+     - 77.3
+   * - cascode_mirror_p_cin (fF)
+     - 349.0
+     - 355.5
+     - 344.0
+     - 349.4
+     - 354.1
+   * - cascode_mirror_p_cout (fF)
+     - 45.3
+     - 48.4
+     - 44.5
+     - 58.6
+     - 44.1
 
-The pair row was run with ``--samples 40 --corner tt``, as its specification row is judged. mirror_n comes within 0.13 % of its limit at ss_hot, where the input pair's common source sits lowest and the output of the mirror has the least drain voltage. The tail of the OTA will need a mirror with a lower saturation voltage than this sweep cell, or a higher input common mode, which the OTA study decides.
+The 40 offset samples at tt lie between minus 2.65 and 2.96 mV, with a standard deviation of 1.38 mV, so the mean plus and minus 3 sigma spans minus 3.90 to 4.39 mV. The G mismatch of two pairs spans minus 0.024 to 0.029 % by the same measure.
 
 Misses
 ~~~~~~
 
-Every row is met on the schematic at every corner. The rows of nmos_min_f1 and nmos_min_f4 do not catch a doubled width, as described under Device current. No row measures the output resistance of a mirror or the gm of the pair, so G ro and G are not covered by the primitive rows. The benches use a fixed 2.8 uA at every corner, so the rise of the PTAT current with temperature is not in these figures.
+mirror_n_va is not met at ss_hot (4.20 V) and sf_cold (12.25 V) against 12.9 V. The rows of nmos_min_f1 and nmos_min_f4 do not catch a doubled width. pair_n_g_mismatch cannot see current-factor mismatch, which the kit's models lack. No row holds G or G ro of the OTA yet. Each of these stands on signoff/pending.

@@ -16,8 +16,8 @@ SWEEP = {
     "pmos_large_f1": (primitives.mos, "pmos", 5.0, 4.0, 1),
     "pmos_large_f4": (primitives.mos, "pmos", 5.0, 4.0, 4),
     "pair_n": (primitives.pair, "nmos", 1.5, 8.0, 4),
-    "mirror_n": (primitives.mirror, "nmos", 2.0, 4.0, 4),
-    "cascode_mirror_p": (primitives.cascode_mirror, "pmos", 2.0, 4.0, 4),
+    "mirror_n": (primitives.mirror, "nmos", 8.0, 4.0, 4),
+    "cascode_mirror_p": (primitives.cascode_mirror, "pmos", 8.0, 4.0, 4),
 }
 
 

@@ -78,8 +78,10 @@ class Sketch:
         self.finish()
         return self.cell.dbbox()
 
-    def ring(self, left, bottom, right, top, width=0.5, omit=(), nwell=False):
-        """A ring of tap, li and met1 around the hole (left, bottom, right, top);
+    def ring(self, left, bottom, right, top, width=0.5, omit=(), nwell=False, implant=None,
+             contacts=(tech.LICON, tech.MCON)):
+        """A ring of tap, li and met1 around the hole (left, bottom, right, top),
+        with p+ (n+ with nwell) over the tap and licon and mcon in each side;
         omit names (layer, side) pairs to leave out, as ("li", "left")."""
         outer = (left - width, bottom - width, right + width, top + width)
         boxes = {
@@ -92,8 +94,16 @@ class Sketch:
             for side in SIDES:
                 if (name, side) not in omit:
                     self.box(layer, *boxes[side])
+        implant = implant or (tech.NSDM if nwell else tech.PSDM)
+        for x0, y0, x1, y1 in boxes.values():
+            self.box(implant, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
         if nwell:
             self.box(tech.NWELL, outer[0] - 0.2, outer[1] - 0.2, outer[2] + 0.2, outer[3] + 0.2)
+        for side in SIDES:
+            x0, y0, x1, y1 = boxes[side]
+            x, y = (x0 + x1) / 2, (y0 + y1) / 2
+            for layer in contacts:
+                self.box(layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
     def ring_around(self, margin=1.0, **options):
         box = self.bounds()
@@ -106,18 +116,25 @@ class Sketch:
 
 
 def pair(cell="pair_n", shift_a=(0.0, 0.0), shift_b=(0.0, 0.0), swap=False, without_b=False,
-         pmos=False, label_layers=None) -> Sketch:
-    """Devices a and b in the order dummy a b b a dummy, two fingers each."""
+         pmos=False, label_layers=None, widths=None, lengths=None) -> Sketch:
+    """Devices a and b in the order dummy a b b a dummy, two fingers each.
+
+    widths and lengths give each of the four active fingers its own size, left
+    to right; every finger stays centred on y = WIDTH / 2 plus its shift."""
     sketch = Sketch(cell, label_layers)
     a = ("inp", "tail", "outp")
     b = ("inn", "tail", "outn")
     dummy = ("tail", "tail", "tail")
     columns = [dummy, a, b, b, b if swap else a, dummy]
+    widths = list(widths or [WIDTH] * 4)
+    lengths = list(lengths or [LENGTH] * 4)
     for index, nets in enumerate(columns):
         dx, dy = shift_a if nets is a else shift_b if nets is b else (0.0, 0.0)
         if without_b and nets is b:
             nets = dummy
-        sketch.finger((index - 1) * PITCH + dx, *nets, y=dy, pmos=pmos)
+        width, length = (widths[index - 1], lengths[index - 1]) if 1 <= index <= 4 else (WIDTH, LENGTH)
+        sketch.finger((index - 1) * PITCH + dx, *nets, y=dy + (WIDTH - width) / 2,
+                      width=width, length=length, pmos=pmos)
     return sketch
 
 

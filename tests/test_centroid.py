@@ -102,6 +102,40 @@ def test_worst_of_three_members(tmp_path, capsys, moved, passes):
     assert_distance_verdict(lines, {None: "r and o1", 0: "r and o1", 1: "r and o1", 2: "r and o2"}[moved], passes)
 
 
+@pytest.mark.parametrize("left, right, centre_x", [(1.1, 1.9, 5.7), (1.9, 1.1, 3.3)])
+def test_centroid_is_weighted_by_gate_area(tmp_path, capsys, left, right, centre_x):
+    # a's fingers sit at x = 0 and 9 um, b's at 3 and 6 um; the unweighted centres coincide
+    sketch = drawing.pair(widths=[left, 1.0, 1.0, right])
+    gds, description = pair_case(tmp_path, sketch)
+    outcome = centroid.check(gds, description)
+    a, b = outcome.details["groups"]["pair"]
+    dbu = outcome.details["dbu"]
+    assert float(a.centre[0]) * dbu == pytest.approx(centre_x, abs=1e-9)
+    assert float(b.centre[0]) * dbu == pytest.approx(4.5, abs=1e-9)
+    assert float(a.centre[1]) * dbu == pytest.approx(float(b.centre[1]) * dbu, abs=1e-9)
+
+    status, lines = run(capsys, gds, description)
+    assert status != 0
+    assert "FAIL pair: centroids of a and b are 1200.00 nm apart, limit 5 nm" in lines
+    assert f"FAIL pair: the fingers differ in size (W 1 L 0.5, W {min(left, right):g} L 0.5, W {max(left, right):g} L 0.5)" in lines
+    assert lines[-1] == "centroid FAIL"
+
+
+@pytest.mark.parametrize("widths, lengths, sizes", [
+    ([1.1, 1.9, 1.9, 1.1], None, "W 1.1 L 0.5, W 1.9 L 0.5"),
+    ([1.9, 1.1, 1.1, 1.9], None, "W 1.1 L 0.5, W 1.9 L 0.5"),
+    (None, [0.5, 0.6, 0.6, 0.5], "W 1 L 0.5, W 1 L 0.6"),
+    (None, [0.6, 0.5, 0.5, 0.6], "W 1 L 0.5, W 1 L 0.6"),
+])
+def test_members_of_other_sizes_fail(tmp_path, capsys, widths, lengths, sizes):
+    # each member keeps its own size, so both centroids stay at x = 4.5 um
+    gds, description = pair_case(tmp_path, drawing.pair(widths=widths, lengths=lengths))
+    status, lines = run(capsys, gds, description)
+    assert status != 0
+    assert [line for line in lines if line.startswith("FAIL")] == [f"FAIL pair: the fingers differ in size ({sizes})"]
+    assert lines[-1] == "centroid FAIL"
+
+
 def test_missing_gds_fails(tmp_path, capsys):
     _, description = pair_case(tmp_path, drawing.pair())
     status, lines = run(capsys, tmp_path / "absent.gds", description)

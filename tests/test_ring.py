@@ -135,6 +135,58 @@ def test_pair_and_mirror_found_in_one_layout(tmp_path, capsys):
     assert sorted(group.kind for group in outcome.details["groups"]) == ["mirror", "pair"]
 
 
+@pytest.mark.parametrize("contacts, apart", [
+    ((), "tap on $"),
+    ((tech.LICON,), "met1 on $"),
+    ((tech.MCON,), "tap on $"),
+], ids=["none", "licon only", "mcon only"])
+def test_ring_that_is_not_one_net_fails(tmp_path, capsys, contacts, apart):
+    gds, description = pair_case(tmp_path, closed_pair(contacts=contacts))
+    status, lines = run(capsys, gds, description)
+    assert status != 0
+    [failure] = [line for line in lines if line.startswith("FAIL")]
+    assert "tap, li and met1 are not one net" in failure
+    assert apart in failure
+    assert lines[-1] == "ring FAIL"
+
+
+@pytest.mark.parametrize("pmos, nwell, implant, found", [
+    (False, False, tech.NSDM, "neither p+ in the substrate nor n+ in n-well"),
+    (True, True, tech.PSDM, "neither p+ in the substrate nor n+ in n-well"),
+    (True, False, tech.PSDM, "p+ in the substrate"),
+], ids=["n+ around nmos", "p+ around pmos", "substrate ring around pmos"])
+def test_ring_of_the_wrong_implant_fails(tmp_path, capsys, pmos, nwell, implant, found):
+    sketch = drawing.pair(pmos=pmos)
+    sketch.ring_around(nwell=nwell, implant=implant)
+    kind = "pmos" if pmos else "nmos"
+    gds, description = pair_case(tmp_path, sketch, [pair_group(kind=kind)])
+    status, lines = run(capsys, gds, description)
+    assert status != 0
+    want = "p+ in the substrate" if kind == "nmos" else "n+ in n-well"
+    assert any(line.endswith(f"around {kind} is {found}, it must be {want}") for line in lines), lines
+    assert lines[-1] == "ring FAIL"
+
+
+@pytest.mark.parametrize("side", ["right", "top"])
+def test_open_tap_ring_around_no_device_fails(tmp_path, capsys, side):
+    sketch = closed_pair()
+    sketch.ring(30.0, 0.0, 34.0, 4.0, omit={(layer, side) for layer in ("tap", "li", "met1")})
+    gds, description = pair_case(tmp_path, sketch)
+    status, lines = run(capsys, gds, description)
+    assert status != 0
+    [failure] = [line for line in lines if line.startswith("FAIL")]
+    assert failure.endswith("is an open ring")
+    assert lines[-1] == "ring FAIL"
+
+
+def test_closed_ring_around_no_device_passes(tmp_path, capsys):
+    sketch = closed_pair()
+    sketch.ring(30.0, 0.0, 34.0, 4.0)
+    gds, description = pair_case(tmp_path, sketch)
+    status, lines = run(capsys, gds, description)
+    assert status == 0, lines
+
+
 def test_missing_gds_fails(tmp_path, capsys):
     _, description = pair_case(tmp_path, closed_pair())
     status, lines = run(capsys, tmp_path / "absent.gds", description)

@@ -88,10 +88,11 @@ def assign(group: Group, fingers: list[Finger]):
     return best[1], best[2], bool(tied)
 
 
-def _mean(points) -> tuple[Fraction, Fraction]:
-    points = list(points)
-    return (sum((x for x, _ in points), Fraction(0)) / len(points),
-            sum((y for _, y in points), Fraction(0)) / len(points))
+def _weighted_centre(fingers: list[Finger]) -> tuple[Fraction, Fraction]:
+    """Centroid of the fingers, each weighted by its gate area."""
+    total = sum((finger.area for finger in fingers), Fraction(0))
+    return (sum((finger.area * finger.centre[0] for finger in fingers), Fraction(0)) / total,
+            sum((finger.area * finger.centre[1] for finger in fingers), Fraction(0)) / total)
 
 
 def _um(centre, dbu: float) -> str:
@@ -115,7 +116,7 @@ def check_group(group: Group, fingers: list[Finger], dbu: float, grid_um: float,
     results = []
     for index, member in enumerate(group.members):
         own = [finger for finger, indices in zip(fingers, matched) if index in indices]
-        centre = _mean(finger.centre for finger in own) if own else None
+        centre = _weighted_centre(own) if own else None
         results.append(MemberResult(member, own, centre))
         where = f"centroid {_um(centre, dbu)}" if centre else "no centroid"
         outcome.note(f"{group.name}/{member.name}: {member.type} gate {member.gate} drain {member.drain} "
@@ -124,6 +125,12 @@ def check_group(group: Group, fingers: list[Finger], dbu: float, grid_um: float,
             outcome.fail(f"{group.name}/{member.name}: no finger found")
         elif len(own) != member.fingers:
             outcome.fail(f"{group.name}/{member.name}: {len(own)} fingers, the description has {member.fingers}")
+
+    # one size for every finger of the group
+    sizes = sorted({(finger.width_um, finger.length_um) for result in results for finger in result.fingers})
+    if len(sizes) > 1:
+        listed = ", ".join(f"W {w:g} L {l:g}" for w, l in sizes)
+        outcome.fail(f"{group.name}: the fingers differ in size ({listed})")
 
     # worst pair of centroids, compared exactly in database units
     limit = Fraction(str(grid_um)) / Fraction(str(dbu))

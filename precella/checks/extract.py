@@ -34,6 +34,7 @@ class Finger:
     gate_region: db.Region
     body_region: db.Region
     centre: tuple[Fraction, Fraction]
+    area: Fraction
 
     @property
     def diffusion(self) -> tuple[NetRef, NetRef]:
@@ -55,6 +56,8 @@ class Extraction:
     top: db.Cell
     fingers: list[Finger]
     problems: list[str]
+    l2n: db.LayoutToNetlist
+    conductors: dict[str, db.Region]
 
     @property
     def dbu(self) -> float:
@@ -65,6 +68,12 @@ class Extraction:
         if index is None:
             return db.Region()
         return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def net_at(self, conductor: str, polygon: db.Polygon) -> NetRef | None:
+        """The net of a conductor at a point inside polygon, or None where nothing conducts."""
+        box = polygon.decompose_trapezoids()[0].bbox() if not polygon.is_box() else polygon.bbox()
+        net = self.l2n.probe_net(self.conductors[conductor], box.center())
+        return None if net is None else NetRef(net.cluster_id, net.name or "")
 
 
 def read_layout(path, cell_name: str) -> tuple[db.Layout, db.Cell]:
@@ -85,7 +94,8 @@ def read_layout(path, cell_name: str) -> tuple[db.Layout, db.Cell]:
     return layout, top
 
 
-def polygon_centre(polygons) -> tuple[Fraction, Fraction]:
+def polygon_moments(polygons) -> tuple[tuple[Fraction, Fraction], Fraction]:
+    """Centre of area and area, in database units, of a set of polygons."""
     area = Fraction(0)
     moment_x = Fraction(0)
     moment_y = Fraction(0)
@@ -100,7 +110,7 @@ def polygon_centre(polygons) -> tuple[Fraction, Fraction]:
                 moment_y += Fraction((start.y + end.y) * cross, 6)
     if area == 0:
         raise CheckError("a gate region without area")
-    return moment_x / area, moment_y / area
+    return (moment_x / area, moment_y / area), area
 
 
 def _terminal_shapes(l2n: db.LayoutToNetlist, device: db.Device) -> dict[int, db.Region]:
@@ -208,7 +218,8 @@ def extract(path, cell_name: str) -> Extraction:
         for device in circuit.each_device():
             fingers.append(_finger(l2n, device))
     fingers.sort(key=lambda finger: (finger.centre[1], finger.centre[0]))
-    return Extraction(layout, top, fingers, problems)
+    conductors = {"ptap": ptap, "ntap": ntap, "li": li, "met1": met1}
+    return Extraction(layout, top, fingers, problems, l2n, conductors)
 
 
 def _finger(l2n: db.LayoutToNetlist, device: db.Device) -> Finger:
@@ -226,6 +237,7 @@ def _finger(l2n: db.LayoutToNetlist, device: db.Device) -> Finger:
     for name in ("S", "D"):
         body_region += shapes.get(terminals[name], db.Region())
 
+    centre, area = polygon_moments(gate_region.each())
     return Finger(
         name=device.expanded_name(),
         type=kind,
@@ -236,5 +248,6 @@ def _finger(l2n: db.LayoutToNetlist, device: db.Device) -> Finger:
         length_um=device.parameter("L"),
         gate_region=gate_region,
         body_region=body_region.merged(),
-        centre=polygon_centre(gate_region.each()),
+        centre=centre,
+        area=area,
     )

@@ -49,6 +49,8 @@ class Ring:
     tap: db.Polygon
     holes: list[db.Region]
     closed: dict[str, list[bool]]
+    nets: dict[str, set[NetRef]]
+    implant: str
 
     def describe(self, dbu: float) -> str:
         box = self.tap.bbox().to_dtype(dbu)
@@ -108,22 +110,74 @@ def _encloses(part: db.Region, hole: db.Region) -> bool:
     return False
 
 
-def find_rings(extraction: Extraction) -> list[Ring]:
+def implant_of(band: db.Region, extraction: Extraction) -> str:
+    """p+ in the substrate, n+ in n-well, or what else the tap is."""
+    nwell = extraction.region(tech.NWELL)
+    psdm = extraction.region(tech.PSDM)
+    nsdm = extraction.region(tech.NSDM)
+    if (band - psdm).is_empty() and (band & nsdm).is_empty() and (band & nwell).is_empty():
+        return "p+ in the substrate"
+    if (band - nsdm).is_empty() and (band & psdm).is_empty() and (band - nwell).is_empty():
+        return "n+ in n-well"
+    return "neither p+ in the substrate nor n+ in n-well"
+
+
+def find_rings(extraction: Extraction) -> tuple[list[Ring], list[db.Polygon]]:
+    """Closed tap rings, and tap shapes that look like rings but have no hole."""
     metals = {"li": extraction.region(tech.LI), "met1": extraction.region(tech.MET1)}
+    nwell = extraction.region(tech.NWELL)
     rings = []
+    open_taps = []
     for polygon in extraction.region(tech.TAP).each():
         if polygon.holes() == 0:
+            if not polygon.is_box():
+                open_taps.append(polygon)
             continue
         band = db.Region(polygon)
         holes = [_hole_region(polygon, index) for index in range(polygon.holes())]
 
         # only the metal over the tap counts, so straps into the ring neither close nor open it
         closed = {}
+        nets = {}
         for name, metal in metals.items():
             part = (metal & band).merged()
             closed[name] = [_encloses(part, hole) for hole in holes]
-        rings.append(Ring(polygon, holes, closed))
-    return rings
+            nets[name] = {extraction.net_at(name, piece) for piece in part.each()}
+        nets["tap"] = {extraction.net_at("ntap", piece) for piece in (band & nwell).each()}
+        nets["tap"] |= {extraction.net_at("ptap", piece) for piece in (band - nwell).each()}
+        rings.append(Ring(polygon, holes, closed, nets, implant_of(band, extraction)))
+    return rings, open_taps
+
+
+def _innermost(region: db.Region, rings: list[Ring]) -> Ring | None:
+    containing = [ring for ring in rings for hole in ring.holes if (region - hole).is_empty()]
+    return min(containing, key=lambda ring: ring.tap.bbox().area()) if containing else None
+
+
+EXPECTED_IMPLANT = {"nmos": "p+ in the substrate", "pmos": "n+ in n-well"}
+
+
+def check_ring_contents(rings: list[Ring], devices: list[Device], dbu: float, outcome: Outcome):
+    """Each ring must be one net, and its tap must suit the devices it holds."""
+    for ring in rings:
+        nets = set().union(*ring.nets.values())
+        if None in nets or len(nets) != 1:
+            parts = "; ".join(f"{name} on {', '.join(sorted(net.name if net else 'no net' for net in found))}"
+                              for name, found in ring.nets.items())
+            outcome.fail(f"{ring.describe(dbu)}: tap, li and met1 are not one net ({parts})")
+    held: dict[int, set[str]] = defaultdict(set)
+    for device in devices:
+        ring = _innermost(device.region, rings)
+        if ring is not None:
+            held[id(ring)].add(device.type)
+    for ring in rings:
+        kinds = held.get(id(ring), set())
+        if len(kinds) > 1:
+            outcome.fail(f"{ring.describe(dbu)}: holds both nmos and pmos")
+        for kind in sorted(kinds):
+            if ring.implant != EXPECTED_IMPLANT[kind]:
+                outcome.fail(f"{ring.describe(dbu)} around {kind} is {ring.implant}, "
+                             f"it must be {EXPECTED_IMPLANT[kind]}")
 
 
 def _inside(device: Device, rings: list[Ring]) -> list[tuple[Ring, int]]:
@@ -140,15 +194,19 @@ def check(gds_path, description_path) -> Outcome:
     for problem in extraction.problems:
         outcome.fail(problem)
 
-    rings = find_rings(extraction)
+    rings, open_taps = find_rings(extraction)
+    for polygon in open_taps:
+        box = polygon.bbox().to_dtype(dbu)
+        outcome.fail(f"tap ({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um is an open ring")
     for ring in rings:
         state = ", ".join(f"{name} {'closed' if all(flags) else 'open'}" for name, flags in ring.closed.items())
-        outcome.note(f"{ring.describe(dbu)}: {state}")
+        outcome.note(f"{ring.describe(dbu)}: {state}, {ring.implant}")
         for name, flags in ring.closed.items():
             if not all(flags):
                 outcome.fail(f"{ring.describe(dbu)}: the {name} over it is open")
 
     devices = merge_devices(extraction.fingers)
+    check_ring_contents(rings, devices, dbu, outcome)
     groups = find_groups(devices)
     for group in groups:
         outcome.note(f"found {group.describe()}")

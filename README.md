@@ -12,7 +12,11 @@ Pass the tests (this is what CI runs through `.ci/run`):
 
     make test
 
-`make test` creates a virtual environment in .venv with klayout, numpy, scipy and pytest, runs the unit tests, builds the layouts, runs the own centroid and guard-ring checks on the matched primitives, runs `signoff run` on signoff/primitives.toml and signoff/aaf1m.toml, and prints signoff/pending. It needs Python 3.11 or newer, Magic, Netgen, ngspice, KLayout and the machine's `signoff` on PATH, and the sky130A kit under PDK_ROOT (default /opt/pdk). It stops with a message naming whatever is missing.
+`make test` creates a virtual environment in .venv with klayout, numpy, scipy and pytest, runs the unit tests, builds the layouts, runs the own centroid and guard-ring checks on the matched primitives, runs `signoff run` on signoff/primitives.toml and signoff/aaf1m.toml, and prints signoff/pending. It prints the time of each part.
+
+## Tools
+
+The project needs Python 3.11 or newer, Magic, Netgen, ngspice, KLayout and the sky130A kit under PDK_ROOT (default /opt/pdk). Sign-off is the machine's `signoff` command, which must be on PATH. `make test` stops with a message naming whatever is missing. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending.
 
 ## Layout
 
@@ -22,13 +26,14 @@ Pass the tests (this is what CI runs through `.ci/run`):
 | precella/draw.py | rectangles, cut arrays and labels on the 5 nm grid |
 | precella/rows.py | rows of fingers with dummies, their wiring, and the guard ring |
 | precella/primitives.py | single devices, common-centroid pair, simple and cascode mirrors |
+| precella/bias.py | the PTAT bias current against temperature, in ngspice and in silicon |
 | precella/description.py | ports and matched groups that each primitive returns with its cell |
 | precella/checks/ | own centroid and guard-ring checks that read the GDS |
 | precella/build.py | builds the sign-off sweep into build/gds/ |
 | cells/ | SPICE schematics, written apart from the layout |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | unit tests, planted faults (tests/faults/), project inputs (tests/cases/) |
+| tests/ | unit tests and planted faults (tests/faults/) |
 | doc/ | design review, primitive limits |
 
 ## Status
