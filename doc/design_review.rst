@@ -217,7 +217,7 @@ The layout phase of the plan and its changed budgets got the same review. The wo
 CI times
 --------
 
-``make test`` runs the parts below in order and prints a line "time: PART N s" after each. The budget is the plan's, 60 minutes on two cores in all. The times are taken from ``bash .ci/run`` on a clean clone.
+``make test`` runs the parts below in order and prints a line "time: PART N s" after each. The budget is the plan's, 60 minutes on two cores in all. The times are those of one run of ``bash .ci/run`` on a clean clone of the commit that landed the area-weighted centroid check, with an empty HOME, on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -230,28 +230,28 @@ CI times
    * - set-up
      - the virtual environment and the Python packages
      - 5 min with the unit tests
-     - FILL
+     - 15
    * - unit tests
      - pytest on tests/
      - 5 min with the set-up
-     - FILL
+     - 2
    * - layout build
      - ``make aaf1m``, which builds the primitive cells so far
      - 5 min with the views
-     - FILL
+     - 0
    * - own layout checks
      - the centroid and ring checks of every primitive
      - 5 min
-     - FILL
+     - 2
    * - signoff primitives
      - ``signoff run signoff/primitives.toml``
      - 45 min with aaf1m
-     - FILL
+     - 11
    * - signoff aaf1m
      - ``signoff run signoff/aaf1m.toml``
      - 45 min with the primitives
-     - FILL
+     - 1
    * - total
      - ``bash .ci/run``
      - 60 min
-     - FILL
+     - 31
