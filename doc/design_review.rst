@@ -3,7 +3,7 @@ Design review
 
 The plan of the library and of aaf1m (the architecture of Precella) was reviewed before design work by taking concrete cases through it at the worst corners, and every later change to the plan got the same review. The working of findings R1 to R11 and the figures quoted for them are in the design review of the first plan, section Findings. A second review filed three more cases, C1 to C3, and the review of their fixes found F1 to F6. The layout phase of the plan was then reviewed in turn (L1 to L5). The plan as it stands holds every fix below. Every limit named here is the specification's.
 
-The covering tests of R6 exist, and so do the time lines of ``make test`` that cover F6 and L5. Every other row names the test or run that will cover it, which is not built yet, and its fix stands on the pending list until that run exists.
+The covering tests of R6 exist, and so do the comparison tests of R7 and the time lines of ``make test`` that cover F6 and L5. Every other row names the test or run that will cover it, which is not built yet, and its fix stands on the pending list until that run exists.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ The covering tests of R6 exist, and so do the time lines of ``make test`` that c
      - Magic extracts wiring capacitance only. With the first plan's input devices (cgg near 280 fF) each node gained 28 % of C1, f-3dB fell from 0.91 to 0.84 MHz, and a scipy ladder built from extracted capacitances alone was off by up to 6.6 dB below 3 MHz, more than C1 doubled shows.
      - serious
      - G and the OTA's port capacitances come from an OTA bench, and the predistortion and the scipy model count them, with a grounded parasitic at half its value in a floating element. The predistortion also counts each MiM unit's bottom plate (L4). The differential halves of every net are routed side by side, so they see the same wiring capacitance.
-     - Not built yet: the OTA bench, and a test of the ladder comparison that fails with C1 doubled and with C1 and C3 swapped.
+     - Unit tests in tests/test_sizing.py of the ladder comparison, which fails with C1 doubled and with C1 and C3 swapped. Not built yet: the OTA bench and the filter's response.
    * - R8
      - Every ladder capacitor is floating, so node 1 drives three CMFB loops into a few tens of fF and crosses near 80 MHz, above the load-mirror poles. A single OTA loaded with C1 crosses at 1.6 MHz with about 90 degrees.
      - serious

@@ -1,0 +1,133 @@
+Ladder sizing
+=============
+
+aaf1m simulates the doubly terminated fifth-order Butterworth LC ladder C1, L2, C3, L4, C5 with OTAs of one transconductance G. Each element of normalised value g becomes a capacitor of g G / (2 pi fc), and each inductor becomes a gyrator of four OTAs loaded by such a capacitor. ``precella.sizing`` computes these values, the differential pair's linear range and the ideal ladder against which every measured response of the filter is held. Its formulas are those of the lecture notes "Continuous-Time Integrated Filters" (sections on the large-signal analysis of the CMOS pair and on direct simulation of the RLC prototype).
+
+Element values
+--------------
+
+At fc = 1 MHz and G = 10 uS the unit G / (2 pi fc) is 1.5915 pF. The values below are printed by ``python -m precella.sizing``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 48
+
+   * - Element
+     - Normalised
+     - Capacitance (pF)
+     - Realised by
+   * - C1
+     - 0.618034
+     - 0.9836
+     - MiM arrays between v1p and v1n
+   * - L2
+     - 1.618034
+     - 2.5752
+     - gyrator capacitor on node x2
+   * - C3
+     - 2.000000
+     - 3.1831
+     - MiM arrays between v3p and v3n
+   * - L4
+     - 1.618034
+     - 2.5752
+     - gyrator capacitor on node x4
+   * - C5
+     - 0.618034
+     - 0.9836
+     - MiM arrays between outp and outn
+
+These are the values before predistortion. The drawn value of each capacitor is its value here less the parasitic capacitance of its node, which the OTA bench and the extracted netlist supply.
+
+Every capacitor uses one common MiM unit, a rectangle of at least 4 um on each side, because the kit's edge term spreads a 3 um unit by plus 18 and minus 16 %. The unit's two sides are picked on the 5 nm grid so that the worst rounding error over the five capacitors, each an integer count of units, stays under 2 %. The MiM array generator applies this rule, and it is not yet built.
+
+Frequency window
+----------------
+
+The specification holds f-3dB between 0.70 and 1.40 MHz and the attenuation at 3 MHz at 40 dB or more. For the ideal ladder the attenuation at 3 MHz is 10 log10(1 + (3 MHz / fc)^10), which reaches 40 dB at fc = 1.1943 MHz, where f-3dB is 1.1938 MHz. The window that both rows leave is therefore 0.70 to 1.19 MHz. The ideal ladder at fc = 1 MHz reads an f-3dB of 0.9995 MHz (3 dB below the gain at 1 kHz, which is 6.02 dB below unity), 47.71 dB at 3 MHz and a flatness of 0.0040 dB to 0.5 MHz.
+
+Finite OTA gain loads every node with G / (G ro) for each OTA output on it (three on node 1, two on each other node). The ladder model gives a passband loss of 0.95 dB at G ro = 50 and 0.16 dB at G ro = 300, the figures of the plan's accuracy budget.
+
+Linear range
+------------
+
+For a square-law pair with half its tail current I in each device, the input at which one side takes the whole tail is VIDMAX = sqrt(2 I / K). The output current departs from its linear value by 1 % at 0.1995 VIDMAX, and the large-signal transconductance falls by 1 % at 0.1153 VIDMAX.
+
+Comparison with the ideal ladder
+--------------------------------
+
+A measured response is compared with a ladder built from the measured G, port capacitances and output conductances, from 1 kHz to 3 MHz. It fails when the magnitude differs by more than 1.0 dB or the phase by more than 10 degrees at any point. A response file holds three numeric columns, the frequency and either the real and imaginary part or the gain in dB and the phase in degrees. Lines that start with ``#`` or ``*`` are comments. A missing file, a line that is not three numbers, an empty file and fewer than 10 points in the band all fail.
+
+The tolerance was set from the model's own cases, which ``python -m precella.sizing`` prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Case
+     - Worst magnitude (dB)
+     - Worst phase (degrees)
+   * - one capacitor 2 % high or low, the worst of the five (C3 low)
+     - 0.290
+     - 1.68
+   * - every capacitor 2 % low
+     - 0.877
+     - 5.75
+   * - C1 doubled
+     - 5.518
+     - 34.99
+   * - C3 halved
+     - 11.140
+     - 67.03
+   * - C1 and C3 swapped
+     - 15.458
+     - 79.19
+
+Capacitor errors of 2 % pass and the three sizing and wiring errors fail by a wide margin. A common error of 2 % is close to the magnitude limit, because near 3 MHz the response falls at 100 dB a decade. The comparison is therefore made against a ladder built with the measured values, and never against the nominal ladder at another corner.
+
+Worked examples
+---------------
+
+Each printed value of the lecture notes' calculation examples no. 1, 3, 6, 7 and 8 is recomputed along the notes' own path and held to one unit of its last printed digit, because the notes both round and truncate. Where the notes start from a rounded intermediate (the prototype as 0.618 and 1.618 in examples no. 6 and 7, as 0.7654 and 1.848 in example no. 8, C1 of example no. 3 as 16 times the printed C2, and the 1 % transconductance point as 0.11 times the printed VIDMAX), the module starts from it too and also gives the exact value. The values that the notes' path does not give, or that differ from the exact value by more than the printed precision, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Value
+     - Printed
+     - Notes' path
+     - Exact
+     - Agrees
+   * - example no. 8, C1 (pF)
+     - 674.85
+     - 674.05
+     - 674.08
+     - no
+   * - example no. 3, C1 (fF)
+     - 1273.12
+     - 1273.12
+     - 1273.24
+     - on the notes' path
+   * - example no. 8, C2 (pF)
+     - 139.58
+     - 139.59
+     - 139.61
+     - on the notes' path
+   * - example no. 8, C3 (pF)
+     - 279.18
+     - 279.18
+     - 279.21
+     - on the notes' path
+   * - example no. 8, C4 (pF)
+     - 337.02
+     - 337.02
+     - 337.04
+     - on the notes' path
+   * - example no. 1, 1 % transconductance error (V)
+     - 0.0695
+     - 0.0695
+     - 0.0729
+     - on the notes' path
+
+C1 of example no. 8 is 2 / 0.7654 times 257.96 pF, which is 674.05 pF, so the printed 674.85 pF is compared only and never used. The exact 1 % transconductance point of example no. 1 lies 4.9 % above the printed one, because the notes round 0.1153 VIDMAX to 0.11.

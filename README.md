@@ -27,6 +27,7 @@ The project needs Python 3.11 or newer, Magic, Netgen, ngspice, KLayout and the 
 | precella/rows.py | rows of fingers with dummies, their wiring, and the guard ring |
 | precella/primitives.py | single devices, common-centroid pair, simple and cascode mirrors |
 | precella/bias.py | the PTAT bias current against temperature, in ngspice and in silicon |
+| precella/sizing.py | ladder and biquad element values, the pair's linear range, the ideal ladder and the comparison with it |
 | precella/description.py | ports and matched groups that each primitive returns with its cell |
 | precella/checks/ | own centroid and guard-ring checks that read the GDS |
 | precella/build.py | builds the sign-off sweep into build/gds/ |
@@ -34,7 +35,7 @@ The project needs Python 3.11 or newer, Magic, Netgen, ngspice, KLayout and the 
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests and planted faults (tests/faults/) |
-| doc/ | design review, primitive limits |
+| doc/ | design review, primitive limits, ladder sizing |
 
 ## Status
 
