@@ -3,7 +3,7 @@ Design review
 
 The plan of the library and of aaf1m (the architecture of Precella) was reviewed before design work by taking concrete cases through it at the worst corners, and every later change to the plan got the same review. The working of findings R1 to R11 and the figures quoted for them are in the design review of the first plan, section Findings. A second review filed three more cases, C1 to C3, and the review of their fixes found F1 to F6. The layout phase of the plan was then reviewed in turn (L1 to L5). The plan as it stands holds every fix below. Every limit named here is the specification's.
 
-The covering tests of R6 exist, and so do the comparison tests of R7 and the time lines of ``make test`` that cover F6 and L5. Every other row names the test or run that will cover it, which is not built yet, and its fix stands on the pending list until that run exists.
+The covering tests of R6 and R10 exist, and so do the comparison tests of R7, the array checks of L4 and the time lines of ``make test`` that cover F6 and L5. Every other row names the test or run that will cover it, which is not built yet, and its fix stands on the pending list until that run exists.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ The covering tests of R6 exist, and so do the comparison tests of R7 and the tim
      - The kit varies the MiM edge by 0.095 um on each side, so a 3 um unit spreads by plus 18 and minus 16 %, and the fast crossing reached 1.21 MHz and 39.6 dB at 3 MHz.
      - minor
      - Every capacitor uses one common unit of at least 4 um on a side. The sizing module picks its two sides on the 5 nm grid so that the worst rounding error over the five capacitors stays under 2 %.
-     - Not built yet: a unit test of the sizing module's unit size and rounding error.
+     - Unit tests in tests/test_capacitors.py of the unit's sides (at least 4 um, on the grid) and of its worst rounding error over aaf1m's capacitors, and of the array's refusal of a smaller unit.
    * - R11
      - Gin and Gs cannot share one pair on a differential input, so single-pair cells need eleven OTAs against the request's ten.
      - minor
@@ -207,7 +207,7 @@ The layout phase of the plan and its changed budgets got the same review. The wo
      - Antiparallel halves interleaved unit by unit put bottom plates of different nets side by side. capm.2b needs 1.2 um between such plates (1.48 um capm to capm) and keeps any other met3 clear of a plate, and each 4 um unit's plate adds about 0.93 fF to substrate.
      - serious
      - The halves are interleaved in common centroid by rows, so neighbours in a row share a bottom plate, with the wider spacing between rows of different halves and a ring of dummy units around each array. The plate capacitance is counted in predistortion at half its value.
-     - Not built yet: drc of the MiM arrays in the primitive sweep, the centroid check on the capacitor arrays, and the predistortion test.
+     - drc of mim_1 and mim_c3 in the primitive sweep, and unit tests in tests/test_capacitors.py of the centroid check on the capacitor array with a unit moved. Not built yet: the predistortion test.
    * - L5
      - Loading sky130.lib.spice from libs.tech/ngspice took 36 to 51 s a run, which the CI budget did not count. The sign-off runs load the combined models instead, and the landed primitive sweep ran 55 bench runs in 8 s.
      - serious, wrong for the sign-off runs

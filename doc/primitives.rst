@@ -1,7 +1,7 @@
 Primitive cells
 ===============
 
-The primitive cells are the devices, the input pair and the two mirrors from which the OTA of aaf1m is built. Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 (nmos) or sky130_fd_pr__pfet_g5v0d10v5 (pmos), and every finger is one instance with its own w and l in um, with no m= and no nf=. The schematics are in cells/CELL.spice, one subcircuit a file, written apart from the layout. The testbenches are in benches/, and signoff/primitives.toml holds the benches and the rows.
+The primitive cells are the devices, the input pairs and the two mirrors from which the OTA of aaf1m is built, and the capacitor and resistor arrays of the filter and its bias. Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 (nmos) or sky130_fd_pr__pfet_g5v0d10v5 (pmos), and every finger is one instance with its own w and l in um, with no m= and no nf=. The schematics are in cells/CELL.spice, one subcircuit a file, written apart from the layout. The testbenches are in benches/, and signoff/primitives.toml holds the benches and the rows.
 
 Cells
 -----
@@ -34,6 +34,15 @@ Cells
    * - cascode_mirror_p
      - in out vdd
      - pmos, 4 fingers of W 8, L 4 for each of m1 to m4 (m1 and m2 at vdd, cascodes m3 and m4 on inner nets a and b); 2 dummies on vdd, 4 on a, 2 on b
+   * - pair_n_iso
+     - inp inn outp outn tail body vdd vss
+     - the devices of pair_n in an isolated p-well (body) inside deep n-well (vdd), with a substrate ring (vss)
+   * - mim_1
+     - cp cn vss
+     - cap_mim_m3_1, one unit of 4.455 by 5.22 um for each half, in a ring of 10 dummy units on vss
+   * - mim_c3
+     - c3p c3n vss
+     - cap_mim_m3_1, 32 units for each half (C3 of aaf1m), 8 rows of 8, in a ring of 36 dummy units on vss
 
 The body of an nmos is the substrate ring (b or vss) and that of a pmos the n-well ring (b or vdd). Dummies have drain, gate and source on one net, so LVS drops them on both sides, and they stay in the schematics for their capacitance.
 
@@ -230,7 +239,7 @@ Output resistance
 
 G ro is the product of G and the OTA's differential output resistance. With G half the gm of an input device and the differential output resistance twice the resistance r of each output node to ground, G ro equals gm times r. Each output node sees the input device's drain and the load in parallel, and the row gives each half of the conductance that G ro of 300 allows. The load must then show at least 600/gm. At the tt point the plan sets G near 9.1 uS, so gm is 18.2 uS and the load needs 33.0 MOhm. The PTAT bias holds G near constant over temperature, so the limit is the same at every corner. The fault cascode_bypassed takes the cascode out in the schematic and the layout, and the faults check of the signoff run reads 12.6 to 16.0 MOhm at the five corners, so every corner fails this row.
 
-The tail's output resistance does not enter G ro. It sets how far the tail current, and with it G, moves when the common source moves. Gin's pair sits at the front end's common mode VDD/2 and every other pair at VCM, so Gin's G differs from the others by dV/(2 va), where dV is the difference of the two common modes and va is the tail's output resistance times its current. G mismatch between cells is a DC gain error, and the row gives this effect a quarter of the 0.2 dB gain budget (0.58 % of G). VCM is not chosen yet, and the row takes dV as 0.15 V, which is VDD/2 at 3.3 V less a VCM of 1.5 V, the gate voltage that the plan's headroom cases use. The tail then needs va of at least 12.9 V. The quarter split and the 0.15 V are judgements. At ss_hot and sf_cold the tail sits at 0.29 and 0.34 V and reads 4.2 and 12.3 V, so the row is not met there and stands on signoff/pending. The OTA study must hold VCM close to VDD/2 or give the tail more headroom.
+The tail's output resistance does not enter G ro. It sets how far the tail current, and with it G, moves when the common source moves. Gin's pair sits at the front end's common mode VDD/2 and every other pair at VCM, so Gin's G differs from the others by dV/(2 va), where dV is the difference of the two common modes and va is the tail's output resistance times its current. G mismatch between cells is a DC gain error, and the row gives this effect a quarter of the 0.2 dB gain budget (0.58 % of G). VCM is not chosen yet, and the row takes dV as 0.15 V, which is VDD/2 at 3.3 V less a VCM of 1.5 V, the gate voltage that the plan's headroom cases use. The tail then needs va of at least 12.9 V. The quarter split and the 0.15 V are judgements. At ss_hot and sf_cold the tail sits at 0.29 and 0.34 V and reads 4.2 and 12.3 V, and at rc_slow (ss at 3.0 V and 27 C) it reads 6.4 V, so the row is not met there and stands on signoff/pending. The OTA study must hold VCM close to VDD/2 or give the tail more headroom. Widening or lengthening the tail alone does not reach the row. With the schematic of mirror_n at four fingers a device and the bench as it stands (``signoff sim signoff/primitives.toml mirror_n_ratio --schematic``), va at ss_hot reads 4.20 V at W 8, L 4, 5.93 V at W 16, L 4, 4.54 V at W 16, L 8, 6.37 V at W 24, L 6 and 7.36 V at W 32, L 4, and at rc_slow 6.40, 7.89, 7.34, 8.78 and 8.94 V. The tail's drain sits at 0.29 V at both corners whatever its size, because the pair's gate-source voltage sets it. The isolated pair with its body on tail lifts the common source to 0.388 V at ss_hot (section Isolated pair), so the tail's headroom, and with it this row, is settled by the OTA study's choice of input pair and VCM.
 
 Input pair offset and G
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -248,151 +257,310 @@ The port capacitances of the pair and the load feed the predistortion of the fil
 
 By hand, with Cox of 2.977 fF/um2 (toxe of 11.6 nm in the kit's model) and an overlap of 0.275 fF/um, each input device of pair_n (48 um2) has 96.9 fF from gate to source in saturation and 1.65 fF to its drain. The differential input capacitance is half of their sum, 49.3 fF. The schematic reads 52.7 fF at tt, and the extracted pair 70.3 fF, of which the difference is wiring. mirror_n's eight gates (256 um2) give about 535 fF by the same rule, and the schematic reads 481 fF at tt.
 
-Results after extraction
-------------------------
+MiM capacitor arrays
+--------------------
 
-Each value below comes from ``signoff run signoff/primitives.toml`` of this revision, on the netlists extracted from the layouts (build/signoff/primitives/spec/values.csv).
+``precella.capacitors.array`` draws each capacitor of the filter from one cap_mim_m3_1 unit, the one that ``precella.sizing.mim_unit`` picks (4.455 by 5.22 um, see the ladder sizing document). A capacitor is two antiparallel halves of equal unit count: half a has its top plate on NAMEp and its bottom plate on NAMEn, half b the other way round, so both nets carry one half's bottom plate. Each row of units sits on one met3 bottom plate and belongs to one half. The rows follow a b b a from the bottom (a b b a b a a b where each half has a multiple of four rows, so that each half also has one row at the edge), and every row is centred, so both halves share one centroid. A half needs an even unit count for this, and the generator refuses an odd one. A half of one unit cannot share a centroid with the other half, so mim_1 is described without a matched group.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 14 14 14 14 16
+   :widths: 34 66
+
+   * - Rule
+     - Drawing
+   * - capm.2a, 0.84 um
+     - units of one row
+   * - capm.2b, 1.2 um between plates
+     - rows never share a plate, so rows are 1.48 um apart (capm to capm), and both halves have the same plate area and edge
+   * - capm.3, capm.4
+     - met3 0.14 um around every capm, via3 0.14 um inside it
+   * - capm.8, 0.14 um
+     - each row's bottom plate reaches met2 through a column of via2 in a 0.425 um extension of its plate beyond the row's last unit
+   * - capm.11, 1.34 um
+     - no met3 other than a unit's own plate comes closer to a capm, which sets the 1.765 um between a row's end and the dummy column beside it, and the top-plate landings outside the dummy ring
+
+A ring of dummy units with both plates on vss surrounds each capacitor. Its plates form one met3 ring and its top plates one met4 net, which a landing above the ring brings to met2 and to the substrate ring. The top plate of each active row is contacted by three rows of via3 in a met4 band across the middle of its units. Magic counts met4 over capm as overlap to the bottom plate, although the capm shields it in silicon, so the band is kept as narrow as the vias need. With the band, the extracted capacitance between the plates is 2.5 % above the model's value for mim_1 and 2.7 % for mim_c3. The band leaves the row on met5 over the dummy column, which is the only way past the dummy ring's own met4, and comes down through met4 and via3 to a met3 landing 1.34 um beyond the ring, then to the net's met2 bus. p has its bus on the left of the block and n on the right, and both leave through the bottom of the substrate ring, where they are labelled.
+
+Each half's bottom plate to the substrate is reported in the description (``figures``, NAME.a.bottom_ff and NAME.b.bottom_ff) from the Magic technology file's met3 values, 12.37 aF/um2 and 40.99 aF/um of edge. A 4 um square plate gives 0.93 fF by this rule, the figure of the plan. The predistortion counts it at half its value on each node of the floating capacitor.
+
+The sweep holds mim_1 (one unit a half) and mim_c3 (C3's 32 units a half). Each has a testbench, benches/CELL_cap.sp, that drives the two plate nets at VDD/2 at 100 kHz on the extracted netlist, once with n at ac ground and once with both nets driven. The first copy gives the capacitance between the nets, and the second the capacitance of each net to vss.
+
+The capacitance row takes the kit model's value at the cap corners, 2.0 fF/um2 times (w + dw) (l + dw) with ca from 1.78 to 2.23 fF/um2 and dw from 0.055 to 0.245 um, so a unit holds 42.35 to 57.28 fF (49.46 fF typical). The upper limit adds 5 % for the wiring between the plates, a judgement that covers the 2.5 to 2.7 % that the extraction shows. mim_1 must lie between 0.0847 and 0.1203 pF and mim_c3 between 2.710 and 3.849 pF. By hand, mim_c3's 64 units hold 3.1653 pF at the nominal model, and the signoff run reads 3.2517 pF at tt, which is the model's value and 86.4 fF of wiring. The rows of each net's capacitance to vss hold it above the bottom plate that the array reports for the half whose bottom plate is on that net (1.20 fF for mim_1, 27.0 fF for mim_c3), so that a plate that lost its substrate or its net fails. The extracted values also hold the buses and landings, 8.9 fF for mim_1 and 44.9 fF for mim_c3 at tt, and these rows set no upper limit.
+
+Isolated pair
+-------------
+
+pair_n_iso holds the pair of pair_n (4 fingers of W 1.5, L 8 for each of a and b in common centroid, 2 dummies on tail) in an isolated p-well, so that the OTA study can tie the body of the input devices to their common source. The devices, dummies and met2 tracks are drawn as in pair_n, and the description lists the same matched group. The p+ tap ring around the devices lies in deep n-well and is the port body. Outside it, an n-well ring over the deep n-well's edge carries a closed n+ tap ring with licon, li, mcon and met1, and a p+ substrate ring surrounds the n-well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Connection
+   * - inp, inn
+     - gates of a and b
+   * - outp, outn
+     - drains of a and b
+   * - tail
+     - common source and dummies
+   * - body
+     - p+ ring of the isolated p-well, the bulk of every device
+   * - vdd
+     - n+ ring on the n-well and the deep n-well, tied to the supply in use
+   * - vss
+     - p+ substrate ring, tied to ground in use
+
+The n+ tap clears the p+ taps on both sides by difftap.20, the n-well overlaps the n+ tap by difftap.19 and clears the p+ taps by difftap.11, and the deep n-well's edge lies nwell.6 outside the n-well's inner edge and nwell.5a inside its outer edge. The kit's rules do not ask for the substrate ring, because the cell holds no diffusion outside the deep n-well. It is drawn as is usual around a deep n-well, so that the substrate beside it is tied to vss within the cell and the deep n-well's capacitance to substrate lands on a port.
+
+Magic extracts the isolated p-well as a net of its own, which the p+ ring names body, and the deep n-well with the n-well ring as vdd. It extracts no diode for the junction of the p-well to the deep n-well or for that of the deep n-well to the substrate. The schematic cells/pair_n_iso.spice therefore gives every device the bulk body and holds no diode, and vdd and vss are ports without devices. LVS matches 10 devices and 8 ports.
+
+Both junctions appear in the extracted netlist only as linear capacitance, 80.5 fF from body to vdd and 111.5 fF from vdd to vss. By hand, the isolated p-well measures 85.63 by 6.20 um (530.9 um2), and the Magic technology file's 0.120 fF/um2 for p-well over deep n-well gives 63.7 fF of the 80.5 fF. The other 16.8 fF come from further terms of Magic's extraction, which were not summed by hand. The kit's diode model for this junction (pw2dn, with 0.382 fF/um2 and 0.374 fF/um at zero bias, mj of 0.340, mjsw of 0.234 and pb of 0.588 V) gives 112.7 fF over the area and 45.9 fF along the 183.7 um edge at the 2.73 V that the junction holds at tt, about 159 fF in all. The extracted netlist thus carries about half of the body's junction capacitance. With the body on tail this capacitance loads the common source. The offset bench reads DC and 1 Hz figures, which it does not change.
+
+pair_n_iso_offset is pair_n_offset with the body tied to tail, the tie that the OTA study weighs, vdd on the supply and vss on ground. It also prints the common-source voltage tail_v. The need of the section Input pair offset and G holds for the isolated pair unchanged, so its rows keep the limits of pair_n.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 12 30
 
    * - Row
+     - Min
+     - Max
+     - Unit
+     - Judged
+   * - pair_n_iso_offset
+     - -6.0
+     - 6.0
+     - mV
+     - 40 samples at tt, every sample
+   * - pair_n_iso_offset_3sigma
+     - -6.0
+     - 6.0
+     - mV
+     - 40 samples at tt, mean plus and minus 3 sigma
+   * - pair_n_iso_slope
+     - 0
+     -
+     - uS
+     - every corner
+
+The figures below come from ``signoff run`` on a scratch configuration that held pair_n_iso alone, with this bench, these rows, the fault dnwell_ring_p_plus and the seven corners of signoff/primitives.toml. DRC, LVS, pex, the rows and the fault passed, the fault with the virtual environment's Python as PYTHON. tail_v comes from ``signoff sim`` of the same bench on the extracted netlist, and pair_n's tail_v from a copy of pair_n_offset that also prints v(tail), run the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 11 11
+
+   * - Figure
      - tt
      - ss_hot
      - ff_cold
      - sf_cold
      - fs_hot
-   * - nmos_min_f1_id (uA)
-     - 1.598
-     - 1.458
-     - 1.811
-     - 1.639
-     - 1.567
-   * - nmos_min_f4_id (uA)
-     - 6.394
-     - 5.832
-     - 7.242
-     - 6.556
-     - 6.266
-   * - nmos_large_f1_id (uA)
-     - 1.758
-     - 1.758
-     - 1.760
-     - 1.757
-     - 1.760
-   * - nmos_large_f4_id (uA)
-     - 7.033
-     - 7.031
-     - 7.039
-     - 7.028
-     - 7.040
-   * - pmos_min_f1_id (uA)
-     - 1.293
-     - 1.270
-     - 1.333
-     - 1.218
-     - 1.385
-   * - pmos_min_f4_id (uA)
-     - 5.172
-     - 5.081
-     - 5.333
-     - 4.873
-     - 5.539
-   * - pmos_large_f1_id (uA)
-     - 1.762
-     - 1.760
-     - 1.767
-     - 1.752
-     - 1.774
-   * - pmos_large_f4_id (uA)
-     - 7.048
-     - 7.039
-     - 7.067
-     - 7.008
-     - 7.095
-   * - mirror_n_ratio (%)
-     - -1.25
-     - -2.96
-     - -0.80
-     - -1.75
-     - -0.93
-   * - mirror_n_ratio_si (%)
-     - -1.25
-     - -4.71
-     - -0.75
-     - -1.63
-     - -1.24
-   * - mirror_n_va (V)
-     - 17.9
-     - 4.20
-     - 32.0
-     - 12.3
-     - 21.7
-   * - cascode_mirror_p_ratio (%)
-     - -0.005
-     - -0.007
-     - -0.005
-     - -0.010
-     - -0.003
-   * - cascode_mirror_p_rout (MOhm)
-     - 4806
-     - 2108
-     - 6817
-     - 1440
-     - 3965
-   * - cascode_mirror_p_rout_si (MOhm)
-     - 4806
-     - 1282
-     - 7899
-     - 2195
-     - 2949
-   * - pair_n_slope (uS)
-     - 18.73
-     - 16.53
-     - 20.79
-     - 20.14
-     - 16.97
-   * - pair_n_cin (fF)
-     - 70.34
-     - 70.31
-     - 70.40
-     - 70.84
-     - 69.84
-   * - pair_n_cout (fF)
-     - 11.14
-     - 11.20
-     - 11.11
-     - 11.06
-     - 11.22
-   * - mirror_n_cin (fF)
-     - 511.1
-     - 506.6
-     - 515.4
-     - 513.9
-     - 507.9
-   * - mirror_n_cout (fF)
-     - 66.7
-     - 76.2
-     - 62.4
-     - 61.3
-     - 77.3
-   * - cascode_mirror_p_cin (fF)
-     - 349.0
-     - 355.5
-     - 344.0
-     - 349.4
-     - 354.1
-   * - cascode_mirror_p_cout (fF)
-     - 45.3
-     - 48.4
-     - 44.5
-     - 58.6
-     - 44.1
+     - rc_slow
+     - rc_fast
+   * - pair_n_iso_slope (uS)
+     - 18.10
+     - 16.21
+     - 19.79
+     - 19.46
+     - 16.46
+     - 17.78
+     - 18.42
+   * - pair_n_iso tail_v (V)
+     - 0.570
+     - 0.388
+     - 0.739
+     - 0.464
+     - 0.666
+     - 0.390
+     - 0.748
+   * - pair_n tail_v (V)
+     - 0.417
+     - 0.281
+     - 0.545
+     - 0.338
+     - 0.489
+     - 0.283
+     - 0.552
 
-The 40 offset samples at tt lie between minus 2.65 and 2.96 mV, with a standard deviation of 1.38 mV, so the mean plus and minus 3 sigma spans minus 3.90 to 4.39 mV. The G mismatch of two pairs spans minus 0.024 to 0.029 % by the same measure.
+The 40 offset samples at tt lie between minus 2.65 and 2.96 mV, with a standard deviation of 1.38 mV, so the mean plus and minus 3 sigma spans minus 3.89 to 4.38 mV. With the body on tail the devices lose their body effect, so the common source sits 0.11 V (ss_hot, rc_slow) to 0.20 V (rc_fast) higher than in pair_n. The slope is 3.4 % lower at tt (18.10 against 18.73 uS), because the slope factor of a device is larger at zero source-to-body voltage and lowers gm at the same current.
+
+The own ring check finds every deep n-well with the isolated p-wells in it. It fails unless the n-well covers the deep n-well's whole edge, every isolated p-well lies in the hole of a tap ring in that n-well which is closed in tap, li and met1, is one extracted net and is n+ on n-well, and every nmos over the deep n-well sits in a closed ring of p+ in the isolated p-well whose net is its body. On pair_n_iso it reads the three rings as p+ in an isolated p-well, n+ in n-well and p+ in the substrate, all closed, and the pair's body as the net body. The fault dnwell_ring_p_plus draws the n-well's tap ring with the p+ implant, and the ring check fails it. The description does not say that a cell is isolated, so a pair_n_iso drawn without its deep n-well reads as a substrate pair in a double ring and passes the ring check. The ring check's tests keep that case as a listed miss.
+
+Resistor arrays
+---------------
+
+``precella.resistors.array`` draws resistors as straight segments of sky130_fd_pr__res_xhigh_po, all of one kit width and one length, side by side at a pitch of the width plus 0.5 um, with a dummy segment at each end. A closed p+ tap ring (``precella.rows.draw_ring``) on vss surrounds the segments at poly.9 (0.48 um) from their poly. Each resistor is one series chain that runs from left to right through its segments and turns at their heads, top and bottom in turn. Neighbouring heads are joined on li, and a link that spans the heads of another resistor runs on met1 over them with mcons at its two ends. Every end that is a port leaves on a met2 track from the middle of its head to the top or bottom edge of the array, where it is labelled. vss is labelled on the ring's met1, and both heads of each dummy are tied to the ring on li.
+
+Two resistors that must match are placed in the order A B B A, repeated, so that both halves have the same centroid. The generator refuses a matched group of unequal or odd segment counts, a width that is not a kit width, a length under the least length, a repeated resistor name, zero segments, and links that would cross or short another head. The description lists a matched pair as a group of kind resistor with one Segments member for each half, and gives each resistor's value at tt from the model card in ``figures`` (NAME_kohm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Cell
+     - Ports
+     - Segments
+   * - res_1
+     - a b vss
+     - one of W 0.35, L 5 from a to b, 2 dummies
+   * - res_ptat
+     - a b vss
+     - four of W 0.35, L 5 in series from a to b (the PTAT resistor), 2 dummies
+   * - res_divider
+     - top mid bottom vss
+     - upper (top to mid) and lower (mid to bottom), eight segments of W 0.35, L 30 each, interleaved, 2 dummies
+
+res_ptat's size is held in ``PTAT_WIDTH``, ``PTAT_LENGTH`` and ``PTAT_SEGMENTS`` until the bias block sets it. It reads about 147 kOhm, which with n UT ln(K) near 75 mV sets about 0.5 uA in the core.
+
+Kit facts
+~~~~~~~~~
+
+The kit has res_xhigh_po in five widths, 0.35, 0.69, 1.41, 2.85 and 5.73 um. The combined models give each as a subcircuit sky130_fd_pr__res_xhigh_po_0p35 and so on, and Magic extracts a segment as one of them when its width lies within 0.01 um of the kit width. Note that Magic's layer xhrpoly is res_high_po on rpm (319.8 ohm a square). res_xhigh_po is Magic's uhrpoly, which it reads where urpm (79/20), poly_res (66/13), poly and npc overlap. The poly outside the marker, grown 0.08 um back under it, becomes the head contact, and the extracted l is the length of the marker. The third terminal is the well or substrate under the segment, which the tap ring puts on vss. The schematic instance therefore reads ``XR1 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=5``, with no w, no m= and one instance a segment. Magic reads the body 0.08 um short at each end and holds it to 0.35 um (its rule P+ poly.1a), so the least length of a segment is 0.51 um, and a 0.50 um segment fails Magic's DRC. Every kit width was drawn as a two-segment array of L 0.51 and passed DRC and LVS in a scratch run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Rule
+     - Drawing
+   * - licon.1b, licon.1c, licon.8a
+     - one slotted licon of 0.19 by 2.0 um in each head, from the marker's edge outwards, and poly 0.08 um beyond it, so each head is 2.08 um long
+   * - licon.2c
+     - slotted licons side by side in the wider kit widths, one for 0.35 and 0.69 um, two for 1.41, four for 2.85 and eight for 5.73 um
+   * - rpm.3, urpm.1a
+     - one urpm rectangle 0.2 um around all the poly, at least 1.27 um wide
+   * - rpm.4, rpm.5
+     - psdm over the whole ring, npc 0.095 um around all the poly
+   * - poly.9
+     - the tap ring's inner edge 0.48 um from the poly
+
+LVS merges the segments of a chain and does not compare resistor bodies, so a chain drawn too short or too long still matches. The value rows below are what proves the drawing.
+
+Testbenches and limits
+~~~~~~~~~~~~~~~~~~~~~~
+
+res_1_value and res_ptat_value hold 75 mV, the drop of the PTAT core, from a to b with b and vss at ground, and print r_kohm. res_divider_value puts top at VDD and bottom and vss at ground, leaves mid open as the CMFB gates do, and prints upper_kohm, lower_kohm, ratio_error_pct (upper over lower minus one) and vcm_error_mv (mid less VDD/2, without a row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 12 30
+
+   * - Row
+     - Min
+     - Max
+     - Unit
+     - Judged
+   * - res_1_r
+     - 31.13
+     - 42.27
+     - kOhm
+     - every corner
+   * - res_ptat_r
+     - 124.5
+     - 169.1
+     - kOhm
+     - every corner
+   * - res_divider_upper_r, res_divider_lower_r
+     - 1500
+     - 2035
+     - kOhm
+     - every corner
+   * - res_divider_ratio
+     - -3.5
+     - 3.5
+     - %
+     - every corner
+   * - res_divider_ratio_3sigma
+     - -3.5
+     - 3.5
+     - %
+     - 40 samples at tt, mean plus and minus 3 sigma
+
+A segment of the combined model card holds a body of rs (L - 0.0592)/(W - 0.056 - 0.0672 (0.69 - W)) and two heads of 188.2/(W - 0.056 - 0.0672 (0.69 - W) + 1.41) ohm with W and L in um. At W 0.35 and L 5 with rs of 2000 ohm a square this is 36.44 kOhm of body and 0.224 kOhm of heads, 36.667 kOhm a segment. The res corners move rs to 1700 and 2300 ohm and the heads by 12.5 % (sw_poly_head_res), and the transistor corners keep them nominal. The value rows run from the chain at res low to the chain at res high, rounded outwards to four digits, with these terms of the card widened as follows:
+
+* The lower edge takes the body at its substrate term with its end at the bench's highest voltage (minus 0.19 % at 3.6 V, minus 0.004 % at 75 mV) and at its voltage term (under 1e-5), and the heads at 0.827 of their value, which their temperature coefficients give at 125 C. ngspice applies these to the heads and holds the body flat, so the hot corners read 0.1 % lower.
+* The upper edge takes the heads at 1.0036, the greatest of the same coefficients between minus 40 and 125 C, and adds 100 ohm a segment for its li or met1 link and contacts. By the kit's li sheet (12.3 ohm a square, 14.8 at res high) one li link between neighbouring heads is about 6 ohm. The extracted netlist that signoff simulates holds capacitance only (parasitics c), so the allowance is not used there, and it keeps the rows valid for an extraction with wire resistance.
+
+The body's own temperature coefficients are not in the window, because ngspice holds the body flat with the combined models (the plan, Frequency budget). The thermal bench covers the silicon drift. A simulator that applies them would read the cold and hot corners 17.8 % higher and 21.6 % lower and fail these rows. The window is the model's spread, so a correct drawing reads just inside its edges at rc_slow and rc_fast. A chain drawn 10 % short falls below the lower edge at rc_fast, and the fault res_short_segments, which draws every segment of res_1 and res_ptat 4.5 um long, reads 112.15 kOhm there in a scratch run, so res_ptat_r fails. A test holds the limits of signoff/primitives.toml to ``precella.resistors.window_kohm``.
+
+VCM divider
+~~~~~~~~~~~
+
+The divider sets VCM, the output common mode of every OTA through its CMFB and the gate common mode of every input pair but Gin's. A VCM low by d takes d from the tail of each of those pairs. The plan requires at least 0.25 V across the tail at ss_hot, and its single-device runs give the W/L 7/8 pair at 0.21 V overdrive 0.304 V there with the resistor 15 % low, a margin of 54 mV at 3.0 V. The divider gets half of that margin, 27 mV at 3 sigma, and the other half is left for the CMFB's own error and the OTAs' offsets. The split is a judgement. With e the ratio error, VCM is VDD/(2 + e), so 27 mV at 3.0 V allows e from minus 3.54 to plus 3.67 %. Both ratio rows hold plus and minus 3.5 %, the corner row for a systematic error and the 3sigma row for mismatch. The same 27 mV moves Gin's G against the other cells by d/(2 va), 0.1 % for va of 12.9 V, inside the quarter of the gain budget that mirror_n_va gives the difference of the common modes.
+
+The model card's mismatch is 4.64 % over the square root of W L (W and L in um) for each segment's body. At W 0.35 and L 30 a segment spreads by 1.43 %, a half of eight segments by 0.506 %, and the ratio by 0.716 %, 2.15 % at 3 sigma. At L 5 the ratio would spread by 5.3 % at 3 sigma, over the limit, so the divider's segments are 30 um long. The two halves then hold 3.54 MOhm and take 0.93 uA at 3.3 V, 1.2 uA at 3.6 V with the resistor 15 % low, and at most 1.5 uA in silicon at 125 C and 3.6 V with the resistor 15 % low by the card's coefficients, within the 20 uA that the plan's current budget leaves for the bias block and the divider.
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff run`` on a scratch configuration that held res_1, res_ptat and res_divider with these benches, these rows, the fault res_short_segments and the seven corners of signoff/primitives.toml. DRC, LVS, pex, the rows and the fault passed, the fault with the virtual environment's Python as PYTHON.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 11 11
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+     - rc_slow
+     - rc_fast
+   * - res_1_r (kOhm)
+     - 36.665
+     - 36.627
+     - 36.659
+     - 36.659
+     - 36.627
+     - 42.159
+     - 31.171
+   * - res_ptat_r (kOhm)
+     - 146.66
+     - 146.51
+     - 146.64
+     - 146.64
+     - 146.51
+     - 168.64
+     - 124.69
+   * - res_divider_upper_r (kOhm)
+     - 1766.2
+     - 1766.1
+     - 1765.9
+     - 1766.4
+     - 1765.7
+     - 2031.3
+     - 1501.1
+   * - res_divider_lower_r (kOhm)
+     - 1767.7
+     - 1767.5
+     - 1767.6
+     - 1767.8
+     - 1767.4
+     - 2032.9
+     - 1502.6
+   * - res_divider_ratio (%)
+     - -0.088
+     - -0.080
+     - -0.096
+     - -0.080
+     - -0.096
+     - -0.080
+     - -0.096
+
+res_ptat reads 146.66 kOhm at tt, and the hand calculation from the model card gives 146.67 kOhm. The upper half sits higher above the substrate, so the card's substrate term leaves it 0.08 to 0.10 % below the lower half. The 40 samples at tt give the ratio a standard deviation of 0.81 %, against 0.716 % by hand, and a mean of 0.001 %, so the mean plus and minus 3 sigma spans minus 2.42 to 2.42 %. At 3.3 V this is 20 mV of VCM at 3 sigma.
+
+The centroid and ring checks do not yet cover the resistor arrays.
+
+Results after extraction
+------------------------
+
+The tables below come from ``signoff run signoff/primitives.toml`` of this revision, on the netlists extracted from the layouts. doc/results_table.py writes them from build/signoff/primitives/spec/values.csv of that run.
+
+.. include:: primitives_results.rst
 
 Misses
 ~~~~~~
 
-mirror_n_va is not met at ss_hot (4.20 V) and sf_cold (12.25 V) against 12.9 V. The rows of nmos_min_f1 and nmos_min_f4 do not catch a doubled width. pair_n_g_mismatch cannot see current-factor mismatch, which the kit's models lack. No row holds G or G ro of the OTA yet. Each of these stands on signoff/pending.
+mirror_n_va is not met at ss_hot (4.20 V), rc_slow (6.40 V) and sf_cold (12.25 V) against 12.9 V. The rows of nmos_min_f1 and nmos_min_f4 do not catch a doubled width. pair_n_g_mismatch cannot see current-factor mismatch, which the kit's models lack. No row holds G or G ro of the OTA yet. The ring check does not know that pair_n_iso must be isolated, and the extracted netlist holds about half of the isolated p-well's junction capacitance. Each of these stands on signoff/pending. mim_1 has no matched group, because two single units cannot share a centroid, and the resistor rows do not cover the body's temperature coefficient, which ngspice leaves out.

@@ -39,7 +39,20 @@ At fc = 1 MHz and G = 10 uS the unit G / (2 pi fc) is 1.5915 pF. The values belo
 
 These are the values before predistortion. The drawn value of each capacitor is its value here less the parasitic capacitance of its node, which the OTA bench and the extracted netlist supply.
 
-Every capacitor uses one common MiM unit, a rectangle of at least 4 um on each side, because the kit's edge term spreads a 3 um unit by plus 18 and minus 16 %. The unit's two sides are picked on the 5 nm grid so that the worst rounding error over the five capacitors, each an integer count of units, stays under 2 %. The MiM array generator applies this rule, and it is not yet built.
+Every capacitor uses one common MiM unit, a rectangle of at least 4 um on each side, because the kit's edge term spreads a 3 um unit by plus 18 and minus 16 %. Each capacitor is two antiparallel halves of an even number of units, because the array places each half's rows in common centroid. ``precella.sizing.mim_unit`` takes the sides on the 5 nm grid from 4 to 6 um, with the longer side at most 1.25 times the shorter, and picks the pair whose worst rounding error over the capacitors is least (ties go to the smaller unit). The unit's value is the kit model's nominal 2.0 fF/um2 times (w + 0.15 um) (l + 0.15 um). A common unit scales every capacitor alike at the cap corners, so the rounding errors hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Unit
+     - 4.455 by 5.22 um, 49.458 fF
+   * - Units a half
+     - C1 and C5 10, L2 and L4 26, C3 32
+   * - Rounding error
+     - C1 and C5 plus 0.56 %, L2 and L4 minus 0.13 %, C3 minus 0.56 %
+
+These values are those of ``python -m precella.sizing`` on the values before predistortion. Predistortion changes the values, and the unit is picked again from the predistorted ones.
 
 Frequency window
 ----------------

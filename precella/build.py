@@ -2,8 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import primitives
+from . import capacitors, primitives, resistors, sizing
 from .draw import new_layout
+
+# the common MiM unit of aaf1m's capacitors
+MIM = sizing.mim_unit(sizing.aaf1m_values())
 
 # the signed-off sweep of devices and primitives
 SWEEP = {
@@ -16,8 +19,14 @@ SWEEP = {
     "pmos_large_f1": (primitives.mos, "pmos", 5.0, 4.0, 1),
     "pmos_large_f4": (primitives.mos, "pmos", 5.0, 4.0, 4),
     "pair_n": (primitives.pair, "nmos", 1.5, 8.0, 4),
+    "pair_n_iso": (primitives.pair_iso, "nmos", 1.5, 8.0, 4),
     "mirror_n": (primitives.mirror, "nmos", 8.0, 4.0, 4),
     "cascode_mirror_p": (primitives.cascode_mirror, "pmos", 8.0, 4.0, 4),
+    "mim_1": (capacitors.array, [("c", 1)], MIM.width, MIM.height),
+    "mim_c3": (capacitors.array, [("c3", MIM.counts["C3"])], MIM.width, MIM.height),
+    "res_1": (resistors.single, 1),
+    "res_ptat": (resistors.single, resistors.PTAT_SEGMENTS),
+    "res_divider": (resistors.divider,),
 }
 
 

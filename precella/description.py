@@ -3,14 +3,18 @@
 A member names the nets of its terminals. A net is a port name, which is
 labelled in the GDS, or a placeholder starting with '@' for an unlabelled
 inner net; equal placeholders in one group stand for the same net. Source
-and drain are interchangeable, as in the device.
+and drain are interchangeable, as in the device, and so are a resistor's
+two ends. A capacitor's member is one set of units with the same top and
+bottom plate nets.
 """
 
 import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-GROUP_KINDS = ("pair", "mirror")
+DEVICE_KINDS = ("pair", "mirror")
+PASSIVE_KINDS = {"capacitor": "mim", "resistor": "res"}
+GROUP_KINDS = DEVICE_KINDS + tuple(PASSIVE_KINDS)
 DEVICE_TYPES = ("nmos", "pmos")
 
 
@@ -25,10 +29,47 @@ class Member:
 
 
 @dataclass
+class Plates:
+    name: str
+    type: str
+    top: str
+    bottom: str
+    units: int
+
+    @property
+    def nets(self) -> tuple[str, str]:
+        return self.top, self.bottom
+
+    @property
+    def count(self) -> int:
+        return self.units
+
+
+@dataclass
+class Segments:
+    name: str
+    type: str
+    a: str
+    b: str
+    segments: int
+
+    @property
+    def nets(self) -> tuple[str, str]:
+        return self.a, self.b
+
+    @property
+    def count(self) -> int:
+        return self.segments
+
+
+MEMBER_CLASSES = {"pair": Member, "mirror": Member, "capacitor": Plates, "resistor": Segments}
+
+
+@dataclass
 class Group:
     name: str
     kind: str
-    members: list[Member]
+    members: list
 
 
 @dataclass
@@ -37,6 +78,11 @@ class Description:
     ports: list[str]
     groups: list[Group] = field(default_factory=list)
     grid_um: float = 0.005
+    figures: dict[str, float] = field(default_factory=dict)
+
+    @property
+    def device_groups(self) -> list[Group]:
+        return [group for group in self.groups if group.kind in DEVICE_KINDS]
 
     def to_json(self) -> str:
         return json.dumps(asdict(self), indent=2) + "\n"
@@ -47,11 +93,17 @@ class Description:
     @classmethod
     def from_dict(cls, data: dict) -> "Description":
         try:
-            groups = [
-                Group(g["name"], g["kind"], [Member(**m) for m in g["members"]])
-                for g in data["groups"]
-            ]
-            description = cls(data["cell"], list(data["ports"]), groups, float(data["grid_um"]))
+            groups = []
+            for g in data["groups"]:
+                if g["kind"] not in MEMBER_CLASSES:
+                    raise ValueError(f"{data['cell']}/{g['name']}: unknown group kind {g['kind']!r}")
+                member_class = MEMBER_CLASSES[g["kind"]]
+                groups.append(Group(g["name"], g["kind"], [member_class(**m) for m in g["members"]]))
+            figures = data.get("figures", {})
+            if not isinstance(figures, dict):
+                raise ValueError(f"{data['cell']}: figures must be a table")
+            description = cls(data["cell"], list(data["ports"]), groups, float(data["grid_um"]),
+                              {str(name): float(value) for name, value in figures.items()})
         except (KeyError, TypeError) as error:
             raise ValueError(f"description is incomplete: {error}") from error
         description.validate()
@@ -79,7 +131,12 @@ class Description:
                 raise ValueError(f"{self.cell}/{group.name}: member names repeat")
             if len(group.members) < 2:
                 raise ValueError(f"{self.cell}/{group.name}: a matched group needs two members")
+            if group.kind in PASSIVE_KINDS:
+                self._validate_passive(group)
+                continue
             for member in group.members:
+                if not isinstance(member, Member):
+                    raise ValueError(f"{self.cell}/{group.name}/{member.name}: not a transistor")
                 if member.type not in DEVICE_TYPES:
                     raise ValueError(f"{self.cell}/{group.name}/{member.name}: unknown type {member.type!r}")
                 if not isinstance(member.fingers, int) or isinstance(member.fingers, bool):
@@ -91,3 +148,20 @@ class Description:
                         raise ValueError(f"{self.cell}/{group.name}/{member.name}: net names must be text")
                     if not net.startswith("@") and net not in self.ports:
                         raise ValueError(f"{self.cell}/{group.name}/{member.name}: {net!r} is no port")
+
+    def _validate_passive(self, group: Group):
+        expected = PASSIVE_KINDS[group.kind]
+        for member in group.members:
+            where = f"{self.cell}/{group.name}/{member.name}"
+            if not isinstance(member, MEMBER_CLASSES[group.kind]) or member.type != expected:
+                raise ValueError(f"{where}: a {group.kind} group holds {expected} members only")
+            if not isinstance(member.count, int) or isinstance(member.count, bool) or member.count < 1:
+                raise ValueError(f"{where}: the unit count must be a whole number of at least 1")
+            first, second = member.nets
+            for net in (first, second):
+                if not isinstance(net, str):
+                    raise ValueError(f"{where}: net names must be text")
+                if not net.startswith("@") and net not in self.ports:
+                    raise ValueError(f"{where}: {net!r} is no port")
+            if first == second:
+                raise ValueError(f"{where}: both terminals on {first}")

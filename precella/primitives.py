@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .description import Description, Group, Member
-from .rows import Island, Row, draw_stack
+from .rows import Island, Isolation, Row, draw_stack
 
 BODY = {"nmos": "vss", "pmos": "vdd"}
 
@@ -58,6 +58,23 @@ def pair(layout, name: str, kind: str, w: float, l: float, fingers: int) -> Prim
     row = Row(kind, w, l, [island], {"inp": "top", "inn": "bottom"},
               top_tracks=["outp"], bottom_tracks=["outn", "tail"])
     drawn = draw_stack(layout, name, [row], BODY[kind], ports)
+    members = [
+        _member("a", kind, "inp", "outp", "tail", fingers, ports),
+        _member("b", kind, "inn", "outn", "tail", fingers, ports),
+    ]
+    return Primitive(drawn.canvas.cell, Description(name, ports, [Group("pair", "pair", members)]))
+
+
+def pair_iso(layout, name: str, kind: str, w: float, l: float, fingers: int) -> Primitive:
+    """The pair of pair() in an isolated p-well, whose ring is the port body."""
+    if kind != "nmos":
+        raise ValueError(f"{name}: an isolated pair is nmos, not {kind}")
+    ports = ["inp", "inn", "outp", "outn", "tail", "body", "vdd", "vss"]
+    order = _units("a", "b", fingers)
+    island = _unit_island(order, "tail", {"a": "outp", "b": "outn"}, {"a": "inp", "b": "inn"})
+    row = Row(kind, w, l, [island], {"inp": "top", "inn": "bottom"},
+              top_tracks=["outp"], bottom_tracks=["outn", "tail"])
+    drawn = draw_stack(layout, name, [row], "body", ports, Isolation("vdd", "vss"))
     members = [
         _member("a", kind, "inp", "outp", "tail", fingers, ports),
         _member("b", kind, "inn", "outn", "tail", fingers, ports),

@@ -10,6 +10,10 @@ gets an li bus in the band on its side, and a met2 track over the bus. Every
 source/drain net gets a met2 track further out, reached by a met1 strap from
 each of its strips. Tracks of one net are joined by a met1 jumper at the
 left end, and every net leaves the ring on met2.
+
+An nmos stack can be drawn in an isolated p-well. Its ring then sits in a
+deep n-well, which an n-well tap ring over the deep n-well's edge and a
+substrate tap ring outside that surround.
 """
 
 from dataclasses import dataclass, field
@@ -85,11 +89,20 @@ class Finger:
 
 
 @dataclass
+class Isolation:
+    """Nets of the n-well ring over the deep n-well's edge and of the
+    substrate ring around it."""
+    nwell_net: str
+    substrate_net: str
+
+
+@dataclass
 class Drawn:
     canvas: Canvas
     fingers: list[Finger]
     ring: Box
     boundary: Box
+    outer_rings: dict[str, Box] = field(default_factory=dict)
 
 
 def check_size(w: float, l: float):
@@ -127,11 +140,18 @@ class _RowPlan:
         self.width = x - rule("difftap.15a")
 
 
-def draw_stack(layout, name: str, rows: list[Row], ring_net: str, ports: list[str]) -> Drawn:
+def draw_stack(layout, name: str, rows: list[Row], ring_net: str, ports: list[str],
+               isolation: Isolation | None = None) -> Drawn:
     kinds = {row.kind for row in rows}
     if len(kinds) != 1 or not kinds <= {"nmos", "pmos"}:
         raise ValueError(f"{name}: one ring holds one device type, got {sorted(kinds)}")
     kind = kinds.pop()
+    if isolation is not None:
+        if kind != "nmos":
+            raise ValueError(f"{name}: only nmos sits in an isolated p-well")
+        nets = {ring_net, isolation.nwell_net, isolation.substrate_net}
+        if len(nets) != 3:
+            raise ValueError(f"{name}: the p-well, n-well and substrate rings need three nets")
     canvas = Canvas(layout, name)
     plans = [_RowPlan(row) for row in rows]
     width = max(plan.width for plan in plans)
@@ -166,8 +186,11 @@ def draw_stack(layout, name: str, rows: list[Row], ring_net: str, ports: list[st
     hole = inner.grown(RING_CLEARANCE)
     hole = Box(snap(hole.left), snap(hole.bottom), snap(hole.right), snap(hole.top))
     ring = draw_ring(canvas, hole, kind)
+    outer_rings = {}
+    if isolation is not None:
+        outer_rings = _draw_isolation(canvas, ring, isolation)
     well = rule("difftap.19") if kind == "pmos" else rule("hvi.enclosure")
-    boundary = ring.grown(well)
+    boundary = (outer_rings[isolation.substrate_net] if outer_rings else ring).grown(well)
 
     # tracks cross the ring on met2; port tracks run to the boundary
     middle = ring.grown(-_STRIP / 2)
@@ -184,9 +207,9 @@ def draw_stack(layout, name: str, rows: list[Row], ring_net: str, ports: list[st
             level = levels[0]
             canvas.label("met2", net, Box(boundary.left, level - TRACK_HEIGHT / 2,
                                           boundary.left + TRACK_HEIGHT, level + TRACK_HEIGHT / 2))
-    strap = _STRAP_HALF
-    canvas.label("met1", ring_net, Box(middle.left - strap, ring.bottom + _STRIP, middle.left + strap,
-                                       ring.bottom + _STRIP + 2 * strap))
+    _ring_label(canvas, ring, ring_net)
+    for net, outer in outer_rings.items():
+        _ring_label(canvas, outer, net)
 
     # implants and wells, one piece a row
     for diffusion in gate_ranges:
@@ -196,7 +219,40 @@ def draw_stack(layout, name: str, rows: list[Row], ring_net: str, ports: list[st
     if kind == "pmos":
         canvas.rect(tech.NWELL, boundary)
     canvas.rect(tech.HVI, boundary)
-    return Drawn(canvas, fingers, ring, boundary)
+    return Drawn(canvas, fingers, ring, boundary, outer_rings)
+
+
+def _ring_label(canvas, ring: Box, net: str):
+    middle = ring.grown(-_STRIP / 2)
+    strap = _STRAP_HALF
+    canvas.label("met1", net, Box(middle.left - strap, ring.bottom + _STRIP, middle.left + strap,
+                                  ring.bottom + _STRIP + 2 * strap))
+
+
+def _draw_isolation(canvas: Canvas, ring: Box, isolation: Isolation) -> dict[str, Box]:
+    """Deep n-well under the p+ ring, its n-well tap ring and a substrate ring
+    outside; returns the outer box of each ring by net."""
+    tap_gap = max(rule("difftap.20"), rule("difftap.11") + rule("difftap.19"))
+    ntap = draw_ring(canvas, ring.grown(tap_gap), "pmos")
+
+    # n-well over the deep n-well's edge
+    well_hole = ring.grown(tap_gap - rule("difftap.19"))
+    deep = well_hole.grown(rule("nwell.6"))
+    well = deep.grown(rule("nwell.5a")).joined(ntap.grown(rule("difftap.19")))
+    for piece in _frame(well_hole, well):
+        canvas.rect(tech.NWELL, piece)
+    canvas.rect(tech.DNWELL, deep)
+
+    hole = ntap.grown(rule("difftap.20")).joined(well.grown(rule("difftap.11")))
+    substrate = draw_ring(canvas, hole, "nmos")
+    return {isolation.nwell_net: ntap, isolation.substrate_net: substrate}
+
+
+def _frame(hole: Box, outer: Box) -> list[Box]:
+    return [Box(outer.left, outer.bottom, outer.right, hole.bottom),
+            Box(outer.left, hole.top, outer.right, outer.top),
+            Box(outer.left, hole.bottom, hole.left, hole.top),
+            Box(hole.right, hole.bottom, outer.right, hole.top)]
 
 
 def _draw_row(canvas, row, plan, offset, base, tracks, gate_ranges):

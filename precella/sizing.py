@@ -12,7 +12,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy import linalg, optimize
+
+# scipy is imported where it is used, so that the layout build runs on a Python without it
 
 PROTOTYPES = ("butterworth",)
 SERIES, SHUNT = "series", "shunt"
@@ -159,6 +160,8 @@ def transconductance_error_input(error: float, vidmax: float) -> float:
     if not 0 < error < 1:
         raise ValueError(f"error must lie between 0 and 1, got {error!r}")
     _positive("VIDMAX", vidmax)
+    from scipy import optimize
+
     x = optimize.brentq(lambda x: 1 - (1 - 2 * x) / math.sqrt(1 - x) - error, 0, 0.5)
     return math.sqrt(2 * x) * vidmax
 
@@ -253,6 +256,8 @@ class Ladder:
             raise ValueError("frequencies must be positive numbers")
         a, b, c = self.matrices()
         identity = np.eye(self.order)
+        from scipy import linalg
+
         return np.array([(c @ linalg.solve(2j * np.pi * f * identity - a, b))[0, 0] for f in frequencies])
 
     def gain_db(self, frequencies) -> np.ndarray:
@@ -349,6 +354,8 @@ def figures(ladder: Ladder, edge: float = 0.5e6, at: float = 3e6, nominal_db: fl
     coarse = f3db(frequencies, gain)
     target = float(ladder.gain_db([REFERENCE_HZ])[0]) - 3
     low, high = coarse / 1.05, coarse * 1.05
+    from scipy import optimize
+
     corner = optimize.brentq(lambda f: float(ladder.gain_db([f])[0]) - target, low, high, xtol=1e-6)
     return {
         "f3db_hz": corner,
@@ -510,6 +517,8 @@ def ceiling(at: float = 3e6, attenuation_db: float = 40.0) -> float:
     """The highest corner of the ideal aaf1m ladder that still gives attenuation_db at a frequency."""
     _positive("frequency", at)
     _positive("attenuation", attenuation_db)
+    from scipy import optimize
+
     return optimize.brentq(lambda fc: figures(aaf1m_ladder(fc=fc), at=at)["atten_db"] - attenuation_db,
                            at / 100, at, xtol=1e-3)
 
@@ -544,6 +553,10 @@ def report() -> str:
               f"highest f-3dB that keeps 40 dB at 3 MHz {figures(aaf1m_ladder(fc=ceiling()))['f3db_hz'] / 1e6:.4f} MHz",
               f"1 % current error at {current_error_input(0.01, 1.0):.4f} VIDMAX, "
               f"1 % transconductance error at {transconductance_error_input(0.01, 1.0):.4f} VIDMAX", ""]
+    unit = mim_unit(aaf1m_values())
+    lines += [f"MiM unit {unit.width:g} by {unit.height:g} um, {unit.capacitance * 1e15:.3f} fF, units a half "
+              + ", ".join(f"{name} {count}" for name, count in unit.counts.items()) + ", errors "
+              + ", ".join(f"{name} {error * 100:+.2f} %" for name, error in unit.errors.items()), ""]
     frequencies = np.logspace(3, math.log10(COMPARED_TO), 400)
     nominal = aaf1m_ladder()
     for label, change in comparison_cases():
@@ -557,6 +570,69 @@ def report() -> str:
         lines.append(f"{row.source}, {row.name}: printed {row.printed:g}, computed {row.computed:.5g}, "
                      f"exact {row.exact:.5g}{flag}")
     return "\n".join(lines)
+
+
+
+# the common MiM unit
+
+MIM_SIDES = (4.0, 6.0)
+MIM_ASPECT = 1.25
+MIM_ROUNDING = 0.02
+
+
+@dataclass(frozen=True)
+class MimUnit:
+    width: float
+    height: float
+    capacitance: float
+    counts: dict[str, int]
+    errors: dict[str, float]
+
+    @property
+    def worst(self) -> float:
+        return max(abs(error) for error in self.errors.values())
+
+
+def mim_unit(values: dict[str, float], sides=MIM_SIDES, aspect: float = MIM_ASPECT) -> MimUnit:
+    """The unit, on the 5 nm grid, whose even counts a half round the capacitors least.
+
+    Each capacitor is two antiparallel halves of value / 2. Sides run from
+    sides[0] to sides[1] um with the longer at most aspect times the shorter;
+    ties go to the smaller unit. The capacitance is the kit model's nominal
+    ca (w + dw) (l + dw).
+    """
+    from . import capacitors
+
+    if not values:
+        raise ValueError("no capacitor to size")
+    for name, value in values.items():
+        _positive(f"{name} value", value)
+    low, high = sides
+    if low < capacitors.MIN_SIDE - 1e-9:
+        raise ValueError(f"unit side {low} um is under {capacitors.MIN_SIDE} um, the least side of the MiM unit")
+    if high < low:
+        raise ValueError(f"side range {low} to {high} um is empty")
+    grid = np.round(np.arange(low, high + 1e-9, 0.005), 3)
+    width, height = np.meshgrid(grid, grid, indexing="ij")
+    allowed = (height >= width) & (height <= aspect * width + 1e-9)
+    ca, dw = capacitors.MODEL["nom"]
+    unit = ca * (width + dw) * (height + dw)
+    worst = np.zeros_like(unit)
+    for value in values.values():
+        ratio = value / 2 / unit
+        count = 2 * np.maximum(np.round(ratio / 2), 1)
+        worst = np.maximum(worst, np.abs(count / ratio - 1))
+    worst[~allowed] = np.inf
+    order = np.lexsort((width.ravel(), (width * height).ravel(), np.round(worst.ravel(), 12)))
+    best = np.unravel_index(order[0], worst.shape)
+    a, b = float(width[best]), float(height[best])
+    capacitance = float(unit[best])
+    counts, errors = {}, {}
+    for name, value in values.items():
+        ratio = value / 2 / capacitance
+        counts[name] = int(2 * max(round(ratio / 2), 1))
+        errors[name] = counts[name] / ratio - 1
+    return MimUnit(a, b, capacitance, counts, errors)
 
 
 if __name__ == "__main__":

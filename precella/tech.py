@@ -40,6 +40,8 @@ MET3 = Layer("met3", 70, 20)
 VIA3 = Layer("via3", 70, 44)
 MET4 = Layer("met4", 71, 20)
 CAPM = Layer("capm", 89, 44)
+VIA4 = Layer("via4", 71, 44)
+MET5 = Layer("met5", 72, 20)
 POLY_RES = Layer("poly_res", 66, 13)
 RPM = Layer("rpm", 86, 20)
 URPM = Layer("urpm", 79, 20)
@@ -113,6 +115,45 @@ _RULES = [
     Rule("m2.4", 0.055, "met2 overlap of via"),
     Rule("m2.5", 0.085, "met2 overlap of via on two adjacent sides"),
     Rule("m2.6", 0.0676, "met2 area"),
+    Rule("via2.1a", 0.20, "via2 size"),
+    Rule("via2.2", 0.20, "via2 spacing"),
+    Rule("via2.5", 0.085, "met2 and met3 overlap of via2 on two adjacent sides, used all round"),
+    Rule("m3.1", 0.30, "met3 width"),
+    Rule("m3.3cd", 0.40, "met3 spacing to met3 wider than 3 um"),
+    Rule("via3.1", 0.20, "via3 size"),
+    Rule("via3.2", 0.20, "via3 spacing"),
+    Rule("via3.5", 0.09, "met3 overlap of via3 on two adjacent sides, used all round"),
+    Rule("m4.3", 0.065, "met4 overlap of via3"),
+    Rule("m4.5ab", 0.40, "met4 spacing to met4 wider than 3 um"),
+    Rule("via4.1", 0.80, "via4 size"),
+    Rule("via4.4", 0.19, "met4 overlap of via4"),
+    Rule("m5.1", 1.60, "met5 width"),
+    Rule("m5.2", 1.60, "met5 spacing"),
+    Rule("m5.3", 0.31, "met5 overlap of via4"),
+    Rule("capm.1", 1.00, "capm width"),
+    Rule("capm.2a", 0.84, "capm spacing"),
+    Rule("capm.2b", 1.20, "spacing of bottom plates (capm grown by capm.3) that do not touch"),
+    Rule("capm.3", 0.14, "met3 overlap of capm"),
+    Rule("capm.4", 0.14, "capm overlap of via3"),
+    Rule("capm.8", 0.14, "via2 spacing to capm; the Magic technology file checks 0.1 um from the via2 grown by via2.4"),
+    Rule("capm.11", 1.34, "capm spacing to met3 that is not its plate, from the Magic technology file"),
+    Rule("difftap.11", 0.13, "p-tap spacing to n-well"),
+    Rule("nwell.5a", 0.40, "n-well overlap of the deep n-well outside its edge, from the Magic technology file"),
+    Rule("nwell.6", 1.03, "deep n-well enclosure of an n-well hole"),
+    Rule("rpm.1b", 0.35, "kit width of res_xhigh_po_0p35, which Magic extracts within 0.01 um"),
+    Rule("rpm.1c", 0.69, "kit width of res_xhigh_po_0p69"),
+    Rule("rpm.1d", 1.41, "kit width of res_xhigh_po_1p41"),
+    Rule("rpm.1e", 2.85, "kit width of res_xhigh_po_2p85"),
+    Rule("rpm.1f", 5.73, "kit width of res_xhigh_po_5p73"),
+    Rule("res_xhigh_po.lmin", 0.51, "least res_xhigh_po body: Magic reads it 0.08 um short at each end and holds that to 0.35 um (P+ poly.1a)"),
+    Rule("rpm.3", 0.20, "urpm overlap of the resistor poly, as Magic's GDS output grows it"),
+    Rule("rpm.4", 0.11, "psdm overlap of the resistor poly"),
+    Rule("rpm.5", 0.095, "npc overlap of the resistor poly"),
+    Rule("urpm.1a", 1.27, "urpm width"),
+    Rule("licon.1b", 0.19, "width of a slotted licon in a resistor head"),
+    Rule("licon.1c", 2.00, "length of a slotted licon in a resistor head"),
+    Rule("licon.2c", 0.51, "spacing of slotted licons side by side"),
+    Rule("poly.9", 0.48, "poly resistor to unrelated poly, diffusion or tap"),
 ]
 RULES = {rule.name: rule for rule in _RULES}
 

@@ -109,10 +109,90 @@ class Sketch:
         box = self.bounds()
         self.ring(box.left - margin, box.bottom - margin, box.right + margin, box.top + margin, **options)
 
+    def frame(self, layer: tech.Layer, left, bottom, right, top, width, omit=()):
+        """Four boxes of one layer around the hole (left, bottom, right, top)."""
+        outer = (left - width, bottom - width, right + width, top + width)
+        boxes = {
+            "bottom": (outer[0], outer[1], outer[2], bottom),
+            "top": (outer[0], top, outer[2], outer[3]),
+            "left": (outer[0], bottom, left, top),
+            "right": (right, bottom, outer[2], top),
+        }
+        for side in SIDES:
+            if side not in omit:
+                self.box(layer, *boxes[side])
+
+    def deep_well_around(self, margin=1.0, omit_well=(), **options):
+        """Deep n-well under everything drawn so far, an n-well frame over its
+        edge (omit_well leaves sides out) and an n+ tap ring inside the frame;
+        options go to ring()."""
+        box = self.bounds()
+        hole = (box.left - margin, box.bottom - margin, box.right + margin, box.top + margin)
+        self.frame(tech.NWELL, *hole, DEEP_FRAME, omit=omit_well)
+        edge = DEEP_FRAME / 2
+        self.box(tech.DNWELL, hole[0] - edge, hole[1] - edge, hole[2] + edge, hole[3] + edge)
+        options.setdefault("implant", tech.NSDM)
+        self.ring(hole[0] - 0.5, hole[1] - 0.5, hole[2] + 0.5, hole[3] + 0.5, **options)
+
     def write(self, path):
         self.finish()
         self.layout.write(str(path))
         return path
+
+
+DEEP_FRAME = 2.0
+
+
+def isolated_pair(inner=None, deep=None) -> Sketch:
+    """pair() in a p+ ring inside a deep n-well with its n-well ring; inner
+    and deep are options for ring_around() and deep_well_around()."""
+    sketch = pair()
+    sketch.ring_around(**(inner or {}))
+    sketch.deep_well_around(**(deep or {}))
+    return sketch
+
+
+def tap_rings(gds) -> list[db.Polygon]:
+    """The tap polygons with a hole in a GDS, smallest first."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    tap = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(tech.TAP.layer, tech.TAP.datatype))).merged()
+    return sorted((polygon for polygon in tap.each() if polygon.holes()), key=lambda polygon: polygon.area())
+
+
+def side_of(ring: db.Polygon, side: str, spare=150) -> db.Region:
+    """The strip along one side of a tap ring, spare nm wider than the ring
+    on both edges, so that it holds that side's tap, contacts, straps and
+    implant but nothing that runs along the next side."""
+    outer = ring.bbox()
+    band = (outer.width() - db.Polygon(list(ring.each_point_hole(0))).bbox().width()) // 2
+    strips = {
+        "left": db.Box(outer.left - spare, outer.bottom - spare, outer.left + band + spare, outer.top + spare),
+        "right": db.Box(outer.right - band - spare, outer.bottom - spare, outer.right + spare, outer.top + spare),
+        "bottom": db.Box(outer.left - spare, outer.bottom - spare, outer.right + spare, outer.bottom + band + spare),
+        "top": db.Box(outer.left - spare, outer.top - band - spare, outer.right + spare, outer.top + spare),
+    }
+    return db.Region(strips[side])
+
+
+def rework(source, target, remove=(), add=()):
+    """Writes the GDS source again as target without the shapes that remove
+    names, (layer, region) pairs that take every shape of the layer lying
+    inside the region, and with the (layer, region) pairs of add drawn."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    for layer, region in remove:
+        shapes = top.shapes(layout.layer(layer.layer, layer.datatype))
+        doomed = [shape for shape in shapes.each() if (db.Region(shape.polygon) - region).is_empty()]
+        if not doomed:
+            raise ValueError(f"no {layer.name} shape lies inside {region.bbox()}")
+        for shape in doomed:
+            shapes.erase(shape)
+    for layer, region in add:
+        top.shapes(layout.layer(layer.layer, layer.datatype)).insert(region)
+    layout.write(str(target))
+    return target
 
 
 def pair(cell="pair_n", shift_a=(0.0, 0.0), shift_b=(0.0, 0.0), swap=False, without_b=False,

@@ -39,7 +39,15 @@ def _gates(gds):
     return (poly & diff).merged()
 
 
-@pytest.mark.parametrize("name", sorted(build.SWEEP))
+TRANSISTOR_CELLS = sorted(name for name, entry in build.SWEEP.items() if len(entry) > 1 and entry[1] in ("nmos", "pmos"))
+
+
+def test_sweep_has_its_transistor_cells():
+    assert "pair_n" in TRANSISTOR_CELLS and "cascode_mirror_p" in TRANSISTOR_CELLS
+    assert all(name.startswith(("mim_", "res_")) for name in set(build.SWEEP) - set(TRANSISTOR_CELLS))
+
+
+@pytest.mark.parametrize("name", TRANSISTOR_CELLS)
 def test_sweep_cell_has_its_fingers_and_description(name, tmp_path):
     gds = build.build(name, tmp_path)
     maker, kind, w, l, fingers = build.SWEEP[name]

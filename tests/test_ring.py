@@ -5,9 +5,11 @@ from pathlib import Path
 import pytest
 
 import drawing
+import klayout.db as db
 from drawing import PAIR_PORTS, PITCH, RAIL_BASE, RAIL_PITCH, describe, pair_group
-from precella import tech
+from precella import build, primitives, rows, tech
 from precella.checks import ring
+from precella.draw import new_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -224,3 +226,221 @@ def test_command_line(tmp_path):
                                 cwd=ROOT, capture_output=True, text=True, timeout=60)
         assert (result.returncode == 0) == passes, result.stdout + result.stderr
         assert result.stdout.splitlines()[-1] == ("ring PASS" if passes else "ring FAIL")
+
+
+@pytest.fixture(scope="module")
+def pair_n_iso(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pair_n_iso")
+    gds = build.build("pair_n_iso", folder)
+    return gds, folder / "pair_n_iso.json"
+
+
+def built_rings(gds):
+    inner, nwell_ring, substrate_ring = drawing.tap_rings(gds)
+    return {"inner": inner, "nwell": nwell_ring, "substrate": substrate_ring}
+
+
+def failures(lines):
+    return [line for line in lines if line.startswith("FAIL")]
+
+
+def test_built_isolated_pair_passes(pair_n_iso, capsys):
+    gds, description = pair_n_iso
+    outcome = ring.check(gds, description)
+    assert outcome.passed, outcome.lines
+    [group] = outcome.details["groups"]
+    assert all(device.isolated for device in group.devices)
+    assert {finger.body.name for device in group.devices for finger in device.fingers} == {"body"}
+    implants = sorted(found.implant for found in outcome.details["rings"])
+    assert implants == ["n+ in n-well", "p+ in an isolated p-well", "p+ in the substrate"]
+    assert any(line.startswith("deep n-well") and line.endswith("closed, n+ in n-well") for line in outcome.lines)
+
+    status, lines = run(capsys, gds, description)
+    assert status == 0
+    assert lines[-1] == "ring PASS"
+
+
+@pytest.mark.parametrize("side", ["left", "top"])
+def test_built_isolated_pair_without_a_segment_of_its_nwell_ring_fails(pair_n_iso, tmp_path, capsys, side):
+    gds, description = pair_n_iso
+    strip = drawing.side_of(built_rings(gds)["nwell"], side)
+    layers = (tech.TAP, tech.LICON, tech.MCON, tech.LI, tech.MET1, tech.NSDM)
+    broken = drawing.rework(gds, tmp_path / "pair_n_iso.gds", remove=[(layer, strip) for layer in layers])
+    status, lines = run(capsys, broken, description)
+    assert status != 0
+    assert any(line.endswith("is an open ring") for line in failures(lines)), lines
+    assert any(line.endswith("no tap ring in the n-well over its edge") for line in failures(lines)), lines
+    assert lines[-1] == "ring FAIL"
+
+
+@pytest.mark.parametrize("contact, apart", [(tech.LICON, "tap on $"), (tech.MCON, "li on $")],
+                         ids=["licon", "mcon"])
+def test_built_isolated_pair_with_nwell_ring_contacts_removed_fails(pair_n_iso, tmp_path, capsys, contact, apart):
+    gds, description = pair_n_iso
+    band = db.Region(built_rings(gds)["nwell"])
+    broken = drawing.rework(gds, tmp_path / "pair_n_iso.gds", remove=[(contact, band)])
+    status, lines = run(capsys, broken, description)
+    assert status != 0
+    [failure] = failures(lines)
+    assert "tap, li and met1 are not one net" in failure
+    assert apart in failure
+    assert lines[-1] == "ring FAIL"
+
+
+def _implant_swapped(gds, target, which, old, new):
+    rings = built_rings(gds)
+    band = db.Region(rings[which])
+    layout = db.Layout()
+    layout.read(str(gds))
+    implant = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(old.layer, old.datatype)))
+    pieces = db.Region([polygon for polygon in implant.each() if not (db.Region(polygon) & band).is_empty()])
+    others = [ring for name, ring in rings.items() if name != which]
+    assert all((pieces & db.Region(ring)).is_empty() for ring in others)
+    return drawing.rework(gds, target, remove=[(old, pieces)], add=[(new, pieces)])
+
+
+def test_built_isolated_pair_with_n_plus_inner_ring_fails(pair_n_iso, tmp_path, capsys):
+    gds, description = pair_n_iso
+    broken = _implant_swapped(gds, tmp_path / "pair_n_iso.gds", "inner", tech.PSDM, tech.NSDM)
+    status, lines = run(capsys, broken, description)
+    assert status != 0
+    found = "neither p+ in an isolated p-well nor n+ in n-well"
+    assert any(line.endswith(f"around nmos is {found}, it must be p+ in an isolated p-well")
+               for line in failures(lines)), lines
+    assert lines[-1] == "ring FAIL"
+
+
+def test_built_isolated_pair_with_p_plus_nwell_ring_fails(pair_n_iso, tmp_path, capsys):
+    gds, description = pair_n_iso
+    broken = _implant_swapped(gds, tmp_path / "pair_n_iso.gds", "nwell", tech.NSDM, tech.PSDM)
+    status, lines = run(capsys, broken, description)
+    assert status != 0
+    [failure] = failures(lines)
+    assert failure.endswith("is neither p+ in an isolated p-well nor n+ in n-well, it must be n+ in n-well")
+    assert lines[-1] == "ring FAIL"
+
+
+def test_built_isolated_pair_truncated_fails(pair_n_iso, tmp_path, capsys):
+    gds, description = pair_n_iso
+    broken = tmp_path / "pair_n_iso.gds"
+    broken.write_bytes(gds.read_bytes()[:2000])
+    status, lines = run(capsys, broken, description)
+    assert status != 0
+    assert lines[-1] == "ring FAIL"
+
+
+def test_isolated_sketch_passes(tmp_path, capsys):
+    gds, description = pair_case(tmp_path, drawing.isolated_pair())
+    outcome = ring.check(gds, description)
+    assert outcome.passed, outcome.lines
+    [group] = outcome.details["groups"]
+    assert all(device.isolated for device in group.devices)
+
+
+@pytest.mark.parametrize("side", ["bottom", "right"])
+def test_nwell_missing_from_one_side_of_the_deep_well_fails(tmp_path, capsys, side):
+    sketch = drawing.isolated_pair(deep={"omit_well": {side}})
+    gds, description = pair_case(tmp_path, sketch)
+    status, lines = run(capsys, gds, description)
+    assert status != 0
+    assert any(line.endswith("n-well does not cover its edge all round, so the p-well inside is not isolated")
+               for line in failures(lines)), lines
+    assert lines[-1] == "ring FAIL"
+
+
+@pytest.mark.parametrize("layer", ["li", "met1"])
+def test_nwell_ring_open_in_metal_fails(tmp_path, capsys, layer):
+    sketch = drawing.isolated_pair(deep={"omit": {(layer, "left")}})
+    gds, description = pair_case(tmp_path, sketch)
+    status, lines = run(capsys, gds, description)
+    assert status != 0
+    assert any(f": the {layer} of its n-well tap ring" in line and line.endswith("is open")
+               for line in failures(lines)), lines
+    assert lines[-1] == "ring FAIL"
+
+
+def test_isolated_pair_without_p_plus_ring_fails(tmp_path, capsys):
+    sketch = drawing.pair()
+    sketch.deep_well_around()
+    gds, description = pair_case(tmp_path, sketch)
+    status, lines = run(capsys, gds, description)
+    assert status != 0
+    assert any(line.endswith("around nmos is n+ in n-well, it must be p+ in an isolated p-well")
+               for line in failures(lines)), lines
+    assert sum(line.endswith("not inside a closed tap ring of p+ in an isolated p-well")
+               for line in failures(lines)) == 2
+    assert lines[-1] == "ring FAIL"
+
+
+@pytest.mark.parametrize("inner_implant, outer_implant, passes", [
+    (tech.PSDM, tech.NSDM, True),
+    (tech.NSDM, tech.PSDM, False),
+], ids=["p+ inside n+", "n+ inside p+"])
+def test_innermost_of_two_rings_in_the_isolated_well_is_judged(tmp_path, capsys, inner_implant, outer_implant,
+                                                              passes):
+    sketch = drawing.pair()
+    sketch.ring_around(implant=inner_implant)
+    sketch.ring_around(implant=outer_implant)
+    sketch.deep_well_around()
+    gds, description = pair_case(tmp_path, sketch)
+    status, lines = run(capsys, gds, description)
+    assert (status == 0) == passes, lines
+    if not passes:
+        [failure] = failures(lines)
+        assert failure.endswith("around nmos is neither p+ in an isolated p-well nor n+ in n-well, "
+                                "it must be p+ in an isolated p-well")
+
+
+def test_isolated_body_cut_off_from_its_ring_fails(tmp_path, capsys):
+    sketch = drawing.pair()
+    box = sketch.bounds()
+    sketch.frame(tech.NWELL, box.left - 0.3, box.bottom - 0.3, box.right + 0.3, box.top + 0.3, 0.3)
+    sketch.ring_around(margin=1.2)
+    sketch.deep_well_around()
+    gds, description = pair_case(tmp_path, sketch)
+    status, lines = run(capsys, gds, description)
+    assert status != 0
+    body = [line for line in failures(lines) if ": body on $" in line]
+    assert len(body) == 2, lines
+    assert all("not on the net of tap ring" in line for line in body)
+    assert lines[-1] == "ring FAIL"
+
+
+def test_substrate_pair_beside_a_deep_well_is_not_isolated(tmp_path, capsys):
+    sketch = closed_pair()
+    sketch.box(tech.DNWELL, 40.0, 0.0, 45.0, 5.0)
+    sketch.frame(tech.NWELL, 41.0, 1.0, 44.0, 4.0, 2.0)
+    gds, description = pair_case(tmp_path, sketch)
+    outcome = ring.check(gds, description)
+    [group] = outcome.details["groups"]
+    assert not any(device.isolated for device in group.devices)
+    assert any(line.endswith("no tap ring in the n-well over its edge") for line in failures(outcome.lines))
+
+
+@pytest.mark.parametrize("kind, nets, refusal", [
+    ("pmos", ("vdd", "vss"), "only nmos"),
+    ("nmos", ("body", "vss"), "three nets"),
+    ("nmos", ("vdd", "vdd"), "three nets"),
+])
+def test_isolation_is_refused_where_it_cannot_be_drawn(kind, nets, refusal):
+    island = rows.Island(["s", "d", "s"], ["g", "g"])
+    row = rows.Row(kind, 1.0, 1.0, [island], {"g": "top"}, top_tracks=["d"], bottom_tracks=["s"])
+    with pytest.raises(ValueError, match=refusal):
+        rows.draw_stack(new_layout(), "refused", [row], "body", ["d", "g", "s", "body", "vdd", "vss"],
+                        rows.Isolation(*nets))
+
+
+def test_isolated_pair_is_refused_for_pmos():
+    with pytest.raises(ValueError, match="nmos"):
+        primitives.pair_iso(new_layout(), "pair_p_iso", "pmos", 1.5, 8.0, 4)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the description does not say that a pair is isolated, so a "
+                                       "pair_n_iso without its deep n-well reads as a substrate pair in a double ring")
+def test_built_isolated_pair_without_deep_nwell_fails(pair_n_iso, tmp_path, capsys):
+    gds, description = pair_n_iso
+    everything = db.Region(db.Box(-10**7, -10**7, 10**7, 10**7))
+    broken = drawing.rework(gds, tmp_path / "pair_n_iso.gds", remove=[(tech.DNWELL, everything)])
+    status, lines = run(capsys, broken, description)
+    assert status != 0
+    assert lines[-1] == "ring FAIL"

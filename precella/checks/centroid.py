@@ -1,11 +1,13 @@
 import itertools
 import math
+from collections import defaultdict
 from dataclasses import dataclass
 from fractions import Fraction
 
 from precella.checks import CheckError, Outcome, run
 from precella.checks.extract import Finger, NetRef, extract
-from precella.description import Description, Group, Member
+from precella.checks.passives import Unit, extract_passives
+from precella.description import PASSIVE_KINDS, Description, Group, Member
 
 BINDING_LIMIT = 100_000
 
@@ -132,7 +134,12 @@ def check_group(group: Group, fingers: list[Finger], dbu: float, grid_um: float,
         listed = ", ".join(f"W {w:g} L {l:g}" for w, l in sizes)
         outcome.fail(f"{group.name}: the fingers differ in size ({listed})")
 
-    # worst pair of centroids, compared exactly in database units
+    compare_centroids(group, results, dbu, grid_um, outcome)
+    return results
+
+
+def compare_centroids(group: Group, results: list, dbu: float, grid_um: float, outcome: Outcome):
+    """Fails when the worst pair of member centroids is more than one grid step apart."""
     limit = Fraction(str(grid_um)) / Fraction(str(dbu))
     placed = [result for result in results if result.centre is not None]
     worst = None
@@ -148,7 +155,83 @@ def check_group(group: Group, fingers: list[Finger], dbu: float, grid_um: float,
             outcome.fail(text)
         else:
             outcome.note(text)
+
+
+@dataclass
+class PassiveResult:
+    member: object
+    fingers: list[Unit]
+    centre: tuple[Fraction, Fraction] | None
+
+
+def _net_matches(pattern: str, net: NetRef) -> bool:
+    return net.label == pattern if not pattern.startswith("@") else not net.labelled
+
+
+def _chain(member, units: list[Unit]) -> tuple[list[Unit], str]:
+    """The one series chain of segments from end a to end b through unlabelled nets."""
+    touching: dict[NetRef, list[Unit]] = defaultdict(list)
+    for unit in units:
+        for net in set(unit.nets):
+            touching[net].append(unit)
+    starts = [net for net in touching if net.label == member.a]
+    if len(starts) != 1:
+        return [], f"end {member.a} is on {len(starts)} nets"
+    found = []
+    for first in touching[starts[0]]:
+        path, net, unit = [], starts[0], first
+        while True:
+            path.append(unit)
+            net = unit.nets[1] if unit.nets[0] == net else unit.nets[0]
+            if net.labelled or len(touching[net]) != 2:
+                break
+            unit = touching[net][0] if touching[net][1] is unit else touching[net][1]
+            if unit in path:
+                break
+        if net.label == member.b:
+            found.append(path)
+    if len(found) != 1:
+        return [], f"{len(found)} series chains run from {member.a} to {member.b}"
+    return found[0], ""
+
+
+def check_passive_group(group: Group, units: list[Unit], dbu: float, grid_um: float,
+                        outcome: Outcome) -> list[PassiveResult]:
+    kind = PASSIVE_KINDS[group.kind]
+    units = [unit for unit in units if unit.kind == kind]
+    results = []
+    for member in group.members:
+        if kind == "mim":
+            own = [unit for unit in units
+                   if _net_matches(member.top, unit.nets[0]) and _net_matches(member.bottom, unit.nets[1])]
+            problem = ""
+        else:
+            own, problem = _chain(member, units)
+        centre = _weighted_units(own) if own else None
+        results.append(PassiveResult(member, own, centre))
+        first, second = member.nets
+        where = f"centroid {_um(centre, dbu)}" if centre else "no centroid"
+        outcome.note(f"{group.name}/{member.name}: {member.type} {first}/{second}, {len(own)} units "
+                     f"({member.count} described), {where}")
+        if problem:
+            outcome.fail(f"{group.name}/{member.name}: {problem}")
+        elif not own:
+            outcome.fail(f"{group.name}/{member.name}: no unit found")
+        elif len(own) != member.count:
+            outcome.fail(f"{group.name}/{member.name}: {len(own)} units, the description has {member.count}")
+
+    sizes = sorted({(round(unit.width_um, 4), round(unit.length_um, 4)) for result in results for unit in result.fingers})
+    if len(sizes) > 1:
+        listed = ", ".join(f"{w:g} x {l:g}" for w, l in sizes)
+        outcome.fail(f"{group.name}: the units differ in size ({listed})")
+    compare_centroids(group, results, dbu, grid_um, outcome)
     return results
+
+
+def _weighted_units(units: list[Unit]) -> tuple[Fraction, Fraction]:
+    total = sum((unit.area for unit in units), Fraction(0))
+    return (sum((unit.area * unit.centre[0] for unit in units), Fraction(0)) / total,
+            sum((unit.area * unit.centre[1] for unit in units), Fraction(0)) / total)
 
 
 def check(gds_path, description_path) -> Outcome:
@@ -162,9 +245,17 @@ def check(gds_path, description_path) -> Outcome:
         outcome.note(f"{description.cell}: no matched group described")
 
     results = {}
+    passives = None
     for group in description.groups:
-        results[group.name] = check_group(group, extraction.fingers, extraction.dbu,
-                                          description.grid_um, outcome)
+        if group.kind in PASSIVE_KINDS:
+            if passives is None:
+                passives = extract_passives(gds_path, description.cell)
+                outcome.note(f"{description.cell}: {len(passives.units)} MiM units and resistor segments extracted")
+            results[group.name] = check_passive_group(group, passives.units, passives.dbu,
+                                                      description.grid_um, outcome)
+        else:
+            results[group.name] = check_group(group, extraction.fingers, extraction.dbu,
+                                              description.grid_um, outcome)
     outcome.details["groups"] = results
     outcome.details["dbu"] = extraction.dbu
     return outcome

@@ -35,6 +35,11 @@ class Finger:
     body_region: db.Region
     centre: tuple[Fraction, Fraction]
     area: Fraction
+    body: NetRef | None = None
+
+    @property
+    def isolated(self) -> bool:
+        return self.body is not None
 
     @property
     def diffusion(self) -> tuple[NetRef, NetRef]:
@@ -135,19 +140,26 @@ def _net_ref(net: db.Net | None, device: db.Device, terminal: str) -> NetRef:
     return NetRef(net.cluster_id, net.name or "")
 
 
-def extract(path, cell_name: str) -> Extraction:
+def netlister(path, cell_name: str):
+    """The layout, its top cell, a one-thread LayoutToNetlist on it and a maker of its layers."""
     layout, top = read_layout(path, cell_name)
-
-    def layer_index(layer: tech.Layer) -> int:
-        return layout.layer(layer.layer, layer.datatype)
-
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     l2n.threads = 1
 
     def make(layer: tech.Layer):
-        return l2n.make_layer(layer_index(layer), layer.name)
+        return l2n.make_layer(layout.layer(layer.layer, layer.datatype), layer.name)
+
+    return layout, top, l2n, make
+
+
+def extract(path, cell_name: str) -> Extraction:
+    layout, top, l2n, make = netlister(path, cell_name)
+
+    def layer_index(layer: tech.Layer) -> int:
+        return layout.layer(layer.layer, layer.datatype)
 
     nwell = make(tech.NWELL)
+    dnwell = make(tech.DNWELL)
     diff = make(tech.DIFF)
     tap = make(tech.TAP)
     poly = make(tech.POLY)
@@ -177,22 +189,31 @@ def extract(path, cell_name: str) -> Extraction:
     psd = diffusion & nwell
     ntap = tap & nwell
     ptap = tap - nwell
+    isolated = dnwell - nwell
+    ngate_substrate = ngate - dnwell
+    ngate_isolated = ngate & dnwell
     for region, name in ((ngate, "ngate"), (pgate, "pgate"), (nsd, "nsd"), (psd, "psd"),
-                         (ntap, "ntap"), (ptap, "ptap")):
+                         (ntap, "ntap"), (ptap, "ptap"), (isolated, "pwell_iso"),
+                         (ngate_substrate, "ngate_substrate"), (ngate_isolated, "ngate_iso")):
         l2n.register(region, name)
 
-    # devices
+    # devices, with the isolated p-well as the body of an nmos over deep n-well
     nmos = db.DeviceExtractorMOS4Transistor("NMOS")
+    nmos_isolated = db.DeviceExtractorMOS4Transistor("NMOS")
     pmos = db.DeviceExtractorMOS4Transistor("PMOS")
-    l2n.extract_devices(nmos, {"SD": nsd, "G": ngate, "P": poly, "W": substrate})
+    l2n.extract_devices(nmos, {"SD": nsd, "G": ngate_substrate, "P": poly, "W": substrate})
+    l2n.extract_devices(nmos_isolated, {"SD": nsd, "G": ngate_isolated, "P": poly, "W": isolated})
     l2n.extract_devices(pmos, {"SD": psd, "G": pgate, "P": poly, "W": nwell})
 
     # connectivity
-    for conductor in (nwell, nsd, psd, ntap, ptap, poly, licon, li, mcon, met1, via, met2, via2, met3):
+    for conductor in (nwell, dnwell, isolated, nsd, psd, ntap, ptap, poly, licon, li, mcon, met1, via, met2,
+                      via2, met3):
         l2n.connect(conductor)
     for lower in (nsd, psd, ntap, ptap, poly):
         l2n.connect(lower, licon)
     l2n.connect(ntap, nwell)
+    l2n.connect(nwell, dnwell)
+    l2n.connect(ptap, isolated)
 
     # nmos bodies go to one substrate net of their own, apart from the ptap, so that
     # a label on the substrate ring never renames a source net
@@ -214,15 +235,16 @@ def extract(path, cell_name: str) -> Extraction:
 
     circuit = l2n.netlist().circuit_by_name(top.name)
     fingers = []
+    deep = db.Region(top.begin_shapes_rec(layer_index(tech.DNWELL))).merged()
     if circuit is not None:
         for device in circuit.each_device():
-            fingers.append(_finger(l2n, device))
+            fingers.append(_finger(l2n, device, deep))
     fingers.sort(key=lambda finger: (finger.centre[1], finger.centre[0]))
-    conductors = {"ptap": ptap, "ntap": ntap, "li": li, "met1": met1}
+    conductors = {"ptap": ptap, "ntap": ntap, "li": li, "met1": met1, "pwell_iso": isolated}
     return Extraction(layout, top, fingers, problems, l2n, conductors)
 
 
-def _finger(l2n: db.LayoutToNetlist, device: db.Device) -> Finger:
+def _finger(l2n: db.LayoutToNetlist, device: db.Device, deep: db.Region) -> Finger:
     device_class = device.device_class()
     kind = {"NMOS": "nmos", "PMOS": "pmos"}[device_class.name]
     terminals = {definition.name: definition.id() for definition in device_class.terminal_definitions()}
@@ -237,6 +259,10 @@ def _finger(l2n: db.LayoutToNetlist, device: db.Device) -> Finger:
     for name in ("S", "D"):
         body_region += shapes.get(terminals[name], db.Region())
 
+    body = None
+    if kind == "nmos" and not deep.is_empty() and (gate_region - deep).is_empty():
+        body = _net_ref(device.net_for_terminal(terminals["B"]), device, "B")
+
     centre, area = polygon_moments(gate_region.each())
     return Finger(
         name=device.expanded_name(),
@@ -250,4 +276,5 @@ def _finger(l2n: db.LayoutToNetlist, device: db.Device) -> Finger:
         body_region=body_region.merged(),
         centre=centre,
         area=area,
+        body=body,
     )

@@ -21,6 +21,14 @@ class Device:
         return self.gate in self.diffusion
 
     @property
+    def isolated(self) -> bool:
+        return all(finger.isolated for finger in self.fingers)
+
+    @property
+    def expected_implant(self) -> str:
+        return ISOLATED if self.type == "nmos" and self.isolated else EXPECTED_IMPLANT[self.type]
+
+    @property
     def region(self) -> db.Region:
         region = db.Region()
         for finger in self.fingers:
@@ -30,6 +38,9 @@ class Device:
     def describe(self) -> str:
         first, second = self.diffusion
         text = f"{self.type} gate {self.gate.name} diffusion {first.name}/{second.name}, {len(self.fingers)} fingers"
+        if self.isolated:
+            bodies = sorted({finger.body.name for finger in self.fingers})
+            text += f", isolated p-well on {'/'.join(bodies)}"
         return text + (", diode" if self.diode else "")
 
 
@@ -53,8 +64,27 @@ class Ring:
     implant: str
 
     def describe(self, dbu: float) -> str:
-        box = self.tap.bbox().to_dtype(dbu)
-        return f"tap ring ({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
+        return f"tap ring {_where(self.tap, dbu)}"
+
+    @property
+    def tap_nets(self) -> set[NetRef]:
+        return set().union(*self.nets.values())
+
+
+@dataclass
+class DeepWell:
+    polygon: db.Polygon
+    pwells: list[db.Region]
+    covered: bool
+    rings: list[list[tuple[Ring, int]]]
+
+    def describe(self, dbu: float) -> str:
+        return f"deep n-well {_where(self.polygon, dbu)}"
+
+
+def _where(shape: db.Polygon | db.Region, dbu: float) -> str:
+    box = shape.bbox().to_dtype(dbu)
+    return f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
 
 
 def merge_devices(fingers: list[Finger]) -> list[Device]:
@@ -111,15 +141,21 @@ def _encloses(part: db.Region, hole: db.Region) -> bool:
 
 
 def implant_of(band: db.Region, extraction: Extraction) -> str:
-    """p+ in the substrate, n+ in n-well, or what else the tap is."""
+    """p+ in the substrate or in an isolated p-well, n+ in n-well, or what else the tap is."""
     nwell = extraction.region(tech.NWELL)
+    deep = extraction.region(tech.DNWELL)
     psdm = extraction.region(tech.PSDM)
     nsdm = extraction.region(tech.NSDM)
     if (band - psdm).is_empty() and (band & nsdm).is_empty() and (band & nwell).is_empty():
-        return "p+ in the substrate"
+        if (band & deep).is_empty():
+            return "p+ in the substrate"
+        if (band - deep).is_empty():
+            return ISOLATED
     if (band - nsdm).is_empty() and (band & psdm).is_empty() and (band - nwell).is_empty():
         return "n+ in n-well"
-    return "neither p+ in the substrate nor n+ in n-well"
+    if (band & deep).is_empty():
+        return "neither p+ in the substrate nor n+ in n-well"
+    return f"neither {ISOLATED} nor n+ in n-well"
 
 
 def find_rings(extraction: Extraction) -> tuple[list[Ring], list[db.Polygon]]:
@@ -149,35 +185,86 @@ def find_rings(extraction: Extraction) -> tuple[list[Ring], list[db.Polygon]]:
     return rings, open_taps
 
 
+def find_deep_wells(extraction: Extraction, rings: list[Ring]) -> list[DeepWell]:
+    """Each deep n-well with its isolated p-wells and the n-well tap rings around each.
+
+    A ring counts when its tap lies in the n-well over the deep n-well's edge
+    and one of its holes holds the isolated p-well.
+    """
+    nwell = extraction.region(tech.NWELL)
+    wells = []
+    for polygon in extraction.region(tech.DNWELL).each():
+        deep = db.Region(polygon)
+        edge = deep.sized(1) - deep.sized(-1)
+        over_edge = nwell.interacting(edge)
+        pwells = [db.Region(piece) for piece in (deep - nwell).each()]
+        around = []
+        for piece in pwells:
+            around.append([(ring, index) for ring in rings if not (db.Region(ring.tap) & over_edge).is_empty()
+                           for index, hole in enumerate(ring.holes) if (piece - hole).is_empty()])
+        wells.append(DeepWell(polygon, pwells, (edge - nwell).is_empty(), around))
+    return wells
+
+
+def check_deep_wells(wells: list[DeepWell], dbu: float, outcome: Outcome):
+    """Every isolated p-well must sit in a closed n+ tap ring in the n-well over its deep n-well's edge."""
+    for well in wells:
+        name = well.describe(dbu)
+        if not well.pwells:
+            outcome.note(f"{name}: no isolated p-well")
+            continue
+        if not well.covered:
+            outcome.fail(f"{name}: n-well does not cover its edge all round, so the p-well inside is not isolated")
+        for piece, around in zip(well.pwells, well.rings):
+            where = f"{name}, isolated p-well {_where(piece, dbu)}" if len(well.pwells) > 1 else name
+            if not around:
+                outcome.fail(f"{where}: no tap ring in the n-well over its edge")
+            for ring, index in around:
+                open_metals = [metal for metal, flags in ring.closed.items() if not flags[index]]
+                state = f"{' and '.join(open_metals)} open" if open_metals else "closed"
+                outcome.note(f"{where}: n-well {ring.describe(dbu)}, {state}, {ring.implant}")
+                if open_metals:
+                    outcome.fail(f"{where}: the {' and '.join(open_metals)} of its n-well {ring.describe(dbu)} is open")
+                if ring.implant != "n+ in n-well":
+                    outcome.fail(f"{where}: its n-well {ring.describe(dbu)} is {ring.implant}, it must be n+ in n-well")
+
+
 def _innermost(region: db.Region, rings: list[Ring]) -> Ring | None:
     containing = [ring for ring in rings for hole in ring.holes if (region - hole).is_empty()]
     return min(containing, key=lambda ring: ring.tap.bbox().area()) if containing else None
 
 
+ISOLATED = "p+ in an isolated p-well"
 EXPECTED_IMPLANT = {"nmos": "p+ in the substrate", "pmos": "n+ in n-well"}
 
 
 def check_ring_contents(rings: list[Ring], devices: list[Device], dbu: float, outcome: Outcome):
     """Each ring must be one net, and its tap must suit the devices it holds."""
     for ring in rings:
-        nets = set().union(*ring.nets.values())
+        nets = ring.tap_nets
         if None in nets or len(nets) != 1:
             parts = "; ".join(f"{name} on {', '.join(sorted(net.name if net else 'no net' for net in found))}"
                               for name, found in ring.nets.items())
             outcome.fail(f"{ring.describe(dbu)}: tap, li and met1 are not one net ({parts})")
-    held: dict[int, set[str]] = defaultdict(set)
+    held: dict[int, set[tuple[str, str]]] = defaultdict(set)
     for device in devices:
         ring = _innermost(device.region, rings)
-        if ring is not None:
-            held[id(ring)].add(device.type)
+        if ring is None:
+            continue
+        held[id(ring)].add((device.type, device.expected_implant))
+
+        # the tap of an isolated p-well is on the p-well itself, so it must be the body's net
+        bodies = {finger.body for finger in device.fingers if finger.body is not None}
+        if device.isolated and ring.implant == ISOLATED and not bodies <= ring.tap_nets:
+            names = ", ".join(sorted(body.name for body in bodies))
+            outcome.fail(f"{device.describe()}: body on {names}, not on the net of {ring.describe(dbu)}")
     for ring in rings:
-        kinds = held.get(id(ring), set())
-        if len(kinds) > 1:
+        wanted = held.get(id(ring), set())
+        if len({kind for kind, _ in wanted}) > 1:
             outcome.fail(f"{ring.describe(dbu)}: holds both nmos and pmos")
-        for kind in sorted(kinds):
-            if ring.implant != EXPECTED_IMPLANT[kind]:
-                outcome.fail(f"{ring.describe(dbu)} around {kind} is {ring.implant}, "
-                             f"it must be {EXPECTED_IMPLANT[kind]}")
+        for kind, implant in sorted(wanted):
+            if ring.implant != implant:
+                outcome.fail(f"{ring.describe(dbu)} around {kind} is {ring.implant}, it must be {implant}")
 
 
 def _inside(device: Device, rings: list[Ring]) -> list[tuple[Ring, int]]:
@@ -205,6 +292,7 @@ def check(gds_path, description_path) -> Outcome:
             if not all(flags):
                 outcome.fail(f"{ring.describe(dbu)}: the {name} over it is open")
 
+    check_deep_wells(find_deep_wells(extraction, rings), dbu, outcome)
     devices = merge_devices(extraction.fingers)
     check_ring_contents(rings, devices, dbu, outcome)
     groups = find_groups(devices)
@@ -215,6 +303,11 @@ def check(gds_path, description_path) -> Outcome:
             first, second = device.diffusion
             name = (f"{group.kind} {group.net.name}, {device.type} gate {device.gate.name} "
                     f"diffusion {first.name}/{second.name}")
+            if device.isolated:
+                containing = [(ring, index) for ring, index in containing if ring.implant == ISOLATED]
+                if not containing:
+                    outcome.fail(f"{name}: not inside a closed tap ring of {ISOLATED}")
+                    continue
             if not containing:
                 outcome.fail(f"{name}: not inside a closed tap ring")
                 continue
@@ -227,12 +320,13 @@ def check(gds_path, description_path) -> Outcome:
                                       for metal, flags in ring.closed.items() if not flags[index]})
                 outcome.fail(f"{name}: the {' and '.join(open_metals)} ring around it is open")
 
-    described = ", ".join(f"{group.kind} {group.name}" for group in description.groups) or "none"
+    expected = description.device_groups
+    described = ", ".join(f"{group.kind} {group.name}" for group in expected) or "none"
     outcome.note(f"{description.cell}: {len(groups)} pairs and mirrors found, "
-                 f"{len(description.groups)} described ({described})")
-    if len(groups) != len(description.groups):
+                 f"{len(expected)} described ({described})")
+    if len(groups) != len(expected):
         outcome.fail(f"{description.cell}: the layout holds {len(groups)} pairs and mirrors, "
-                     f"the description {len(description.groups)}")
+                     f"the description {len(expected)}")
     outcome.details["groups"] = groups
     outcome.details["rings"] = rings
     return outcome

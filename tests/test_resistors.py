@@ -1,0 +1,213 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from precella import build, resistors, tech
+from precella.description import Description
+from precella.draw import new_layout
+from precella.resistors import Resistor
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+CELLS = {"res_1": 1, "res_ptat": resistors.PTAT_SEGMENTS, "res_divider": 2 * resistors.DIVIDER_SEGMENTS}
+
+
+def _array(resistors_, width=0.35, length=5.0, **options):
+    return resistors.array(new_layout(), "refused", resistors_, width, length, **options)
+
+
+@pytest.mark.parametrize("request_, width, length, options, rule", [
+    ([Resistor("r", 0, "a", "b")], 0.35, 5.0, {}, "at least one segment"),
+    ([Resistor("r", 4, "a", "b")], 0.5, 5.0, {}, "rpm.1b to rpm.1f"),
+    ([Resistor("r", 4, "a", "b")], 0.35, 0.505, {}, "res_xhigh_po.lmin"),
+    ([Resistor("r", 2, "a", "b"), Resistor("r", 2, "c", "d")], 0.35, 5.0, {}, "repeats"),
+    ([Resistor("p", 8, "m", "t"), Resistor("q", 6, "m", "b")], 0.35, 5.0, {"match": "d"}, "equal counts"),
+    ([Resistor("q", 6, "m", "b"), Resistor("p", 8, "m", "t")], 0.35, 5.0, {"match": "d"}, "equal counts"),
+    ([Resistor("p", 3, "m", "t"), Resistor("q", 3, "m", "b")], 0.35, 5.0, {"match": "d"}, "even count"),
+    ([Resistor("p", 2, "m", "t")], 0.35, 5.0, {"match": "d"}, "holds two resistors"),
+    ([], 0.35, 5.0, {}, "at least one resistor"),
+    ([Resistor("r", "4", "a", "b")], 0.35, 5.0, {}, "whole number"),
+    ([Resistor("r", 4, "a", "a")], 0.35, 5.0, {}, "both ends"),
+    ([Resistor("r", 4, "a", "b")], 0.35, 5.0025, {}, "grid"),
+    ([Resistor("r", 2, "a", "@n")], 0.35, 5.0, {}, "one end only"),
+    ([Resistor("r", 1, "a", "y"), Resistor("s", 1, "y", "z")], 0.35, 5.0, {}, "top and at the bottom"),
+    ([Resistor("r", 2, "x", "y"), Resistor("s", 2, "x", "y")], 0.35, 5.0, {}, "cross"),
+    ([Resistor("r", 2, "x", "y"), Resistor("s", 2, "x", "z")], 0.35, 5.0, {}, "short the heads"),
+    ([Resistor("p", 8, "t", "m"), Resistor("q", 8, "m", "b")], 0.35, 5.0, {"match": "d"}, "nest deeper"),
+    ([Resistor("r", 4, "a", "b")], 0.35, 5.0, {"ports": ["a", "vss"]}, "not the ends"),
+])
+def test_impossible_array_is_refused(request_, width, length, options, rule):
+    with pytest.raises(ValueError, match=rule):
+        _array(request_, width, length, **options)
+
+
+@pytest.mark.parametrize("width", resistors.KIT_WIDTHS)
+def test_every_kit_width_and_the_least_length_are_drawn(width):
+    layout = new_layout()
+    made = resistors.array(layout, "least", [Resistor("r", 2, "a", "b")], width, resistors.LEAST_LENGTH)
+    bodies = _bodies(made.cell)
+    assert len(bodies) == 4
+    assert {(round(box.width(), 3), round(box.height(), 3)) for box in bodies} == {(width, resistors.LEAST_LENGTH)}
+
+
+def test_matched_halves_share_their_centroid():
+    halves = [Resistor("upper", 8, "mid", "top"), Resistor("lower", 8, "mid", "bottom")]
+    order = resistors.order(halves, "divider")
+    centres = {name: sum(index for index, slot in enumerate(order) if slot == name) / 8 for name in ("upper", "lower")}
+    assert order[:4] == ["upper", "lower", "lower", "upper"]
+    assert centres["upper"] == centres["lower"]
+
+
+def _bodies(cell):
+    layout = cell.layout()
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(tech.POLY.layer, tech.POLY.datatype)))
+    marker = db.Region(cell.begin_shapes_rec(layout.layer(tech.POLY_RES.layer, tech.POLY_RES.datatype)))
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in (poly & marker).merged().each()]
+
+
+def _labels(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = {}
+    for metal, layer in tech.LABEL.items():
+        for shape in top.shapes(layout.layer(layer.layer, layer.datatype)).each():
+            if shape.is_text():
+                found[shape.text.string] = metal
+    return layout, top, found
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_sweep_cell_has_its_segments_ports_and_ring(name, tmp_path):
+    gds = build.build(name, tmp_path)
+    description = Description.read(tmp_path / f"{name}.json")
+    layout, top, labels = _labels(gds)
+    bodies = _bodies(top)
+    length = resistors.DIVIDER_LENGTH if name == "res_divider" else resistors.PTAT_LENGTH
+    assert len(bodies) == CELLS[name] + 2
+    assert {(round(box.width(), 3), round(box.height(), 3)) for box in bodies} == {(0.35, length)}
+    assert set(labels) == set(description.ports)
+    assert labels.pop("vss") == "met1"
+    assert set(labels.values()) == {"met2"}
+
+    # the tap ring encloses every segment at poly.9
+    tap = db.Region(top.begin_shapes_rec(layout.layer(tech.TAP.layer, tech.TAP.datatype))).merged()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(tech.POLY.layer, tech.POLY.datatype)))
+    assert tap.count() == 1
+    hole = db.Region(tap.bbox()) - tap
+    assert (poly - hole).is_empty()
+    assert poly.separation_check(tap, round(tech.rule("poly.9") / layout.dbu)).count() == 0
+    urpm = db.Region(top.begin_shapes_rec(layout.layer(tech.URPM.layer, tech.URPM.datatype)))
+    assert (poly.sized(round(tech.rule("rpm.3") / layout.dbu)) - urpm).is_empty()
+
+
+def test_end_on_the_ring_net_lands_on_the_ring():
+    layout = new_layout()
+    made = resistors.array(layout, "to_vss", [Resistor("r", 3, "a", "vss")])
+    assert made.description.ports == ["a", "vss"]
+    top = made.cell
+    tap = db.Region(top.begin_shapes_rec(layout.layer(tech.TAP.layer, tech.TAP.datatype))).merged()
+    vias = db.Region(top.begin_shapes_rec(layout.layer(tech.VIA.layer, tech.VIA.datatype)))
+    assert vias.count() == 3
+    assert (vias & tap).count() == 1
+
+
+def test_divider_describes_its_matched_halves(tmp_path):
+    build.build("res_divider", tmp_path)
+    description = Description.read(tmp_path / "res_divider.json")
+    assert description.ports == ["top", "mid", "bottom", "vss"]
+    (group,) = description.groups
+    assert group.kind == "resistor"
+    assert [(member.name, member.a, member.b, member.segments) for member in group.members] == [
+        ("upper", "mid", "top", 8), ("lower", "mid", "bottom", 8)]
+
+
+def test_single_resistor_has_no_group(tmp_path):
+    build.build("res_ptat", tmp_path)
+    description = Description.read(tmp_path / "res_ptat.json")
+    assert description.ports == ["a", "b", "vss"] and description.groups == []
+
+
+def test_ptat_value_by_hand():
+    # 2000 ohm/sq over (5 - 0.0592) um by (0.35 - 0.056 - 0.0672 * 0.34) um, and
+    # two heads of 188.2 / (0.271152 + 1.41) ohm, four times: 146.67 kOhm
+    made = resistors.single(new_layout(), "res_ptat", resistors.PTAT_SEGMENTS)
+    assert made.description.figures["r_kohm"] == pytest.approx(146.67, rel=1e-4)
+    assert resistors.segment_ohms(0.35, 5.0) == pytest.approx(36667, rel=1e-4)
+
+
+def test_ptat_value_against_the_kit_model(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    library = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
+    assert library.is_file(), f"no combined model library at {library}"
+    nets = [f"n{index}" for index in range(resistors.PTAT_SEGMENTS)] + ["0"]
+    instances = "\n".join(f"x{index} {nets[index]} {nets[index + 1]} 0 {resistors.DEVICE}_0p35 l={resistors.PTAT_LENGTH}"
+                          for index in range(resistors.PTAT_SEGMENTS))
+    deck = tmp_path / "ptat.sp"
+    deck.write_text(f"""ptat resistor of the kit model at tt
+.lib {library} tt
+vdrop n0 0 0.075
+{instances}
+.control
+set num_threads=1
+op
+let r_kohm = -0.075/i(vdrop)/1e3
+print r_kohm
+.endc
+.end
+""")
+    run = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    assert run.returncode == 0, run.stderr
+    found = re.search(r"^r_kohm = ([-+0-9.eE]+)", run.stdout, re.MULTILINE)
+    assert found, run.stdout
+    expected = resistors.PTAT_SEGMENTS * resistors.segment_ohms(0.35, resistors.PTAT_LENGTH) / 1e3
+    assert float(found.group(1)) == pytest.approx(expected, rel=2e-3)
+
+
+def test_window_by_hand():
+    # res low: 1700 ohm/sq and heads at 0.875 and at the 125 C factor 0.827,
+    # res high: 2300 ohm/sq and heads at 1.125, plus 100 ohm of links
+    low, high = resistors.window_kohm(0.35, 5.0, 1, 0.075)
+    assert low == pytest.approx(1700 * 4.9408 / 0.271152 / 1e3 + 2 * 0.875 * 0.111948 * 0.827, abs=0.011)
+    assert high == pytest.approx(2300 * 4.9408 / 0.271152 / 1e3 + 2 * 1.125 * 0.111948 * 1.0036 + 0.1, abs=0.011)
+    assert (low, high) == (31.13, 42.27)
+
+
+@pytest.mark.parametrize("temperatures", [(-40.0, 125.0), (125.0, -40.0)])
+def test_head_factors_in_either_order(monkeypatch, temperatures):
+    monkeypatch.setattr(resistors, "TEMPERATURES", temperatures)
+    least, greatest = resistors.head_factors()
+    assert least == pytest.approx(1 - 4.3e-4 * 100 - 1.3e-5 * 100 ** 2)
+    assert greatest == pytest.approx(1 + 4.3e-4 ** 2 / (4 * 1.3e-5))
+
+
+def test_substrate_term_lowers_the_body():
+    assert resistors.substrate_factor(0.0) == 1
+    assert resistors.substrate_factor(3.6) == pytest.approx(0.99807, abs=1e-5)
+    assert resistors.substrate_factor(3.6) < resistors.substrate_factor(1.8) < 1
+
+
+# limits of the value rows, with the highest voltage across the chain in the bench
+ROWS = {
+    "res_1_r": (0.35, resistors.PTAT_LENGTH, 1, 0.075),
+    "res_ptat_r": (0.35, resistors.PTAT_LENGTH, resistors.PTAT_SEGMENTS, 0.075),
+    "res_divider_upper_r": (0.35, resistors.DIVIDER_LENGTH, resistors.DIVIDER_SEGMENTS, 3.6),
+    "res_divider_lower_r": (0.35, resistors.DIVIDER_LENGTH, resistors.DIVIDER_SEGMENTS, 3.6),
+}
+
+
+def test_value_rows_hold_the_model_card_window():
+    config = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())
+    specs = {spec["name"]: spec for spec in config.get("spec", [])}
+    for name, arguments in ROWS.items():
+        assert name in specs, f"{name} is no row of signoff/primitives.toml"
+        assert (specs[name]["min"], specs[name]["max"]) == resistors.window_kohm(*arguments), name
+    vdd = max(corner["vdd"] for corner in config["corner"])
+    assert vdd <= ROWS["res_divider_upper_r"][3]

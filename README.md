@@ -24,8 +24,10 @@ The project needs Python 3.11 or newer, Magic, Netgen, ngspice, KLayout and the 
 |---|---|
 | precella/tech.py | layers and every design rule the drawing code uses, with the kit's rule names |
 | precella/draw.py | rectangles, cut arrays and labels on the 5 nm grid |
-| precella/rows.py | rows of fingers with dummies, their wiring, and the guard ring |
-| precella/primitives.py | single devices, common-centroid pair, simple and cascode mirrors |
+| precella/rows.py | rows of fingers with dummies, their wiring, and the substrate, n-well and deep-n-well guard rings |
+| precella/primitives.py | single devices, common-centroid pair (also in deep n-well), simple and cascode mirrors |
+| precella/capacitors.py | cap_mim_m3_1 arrays with antiparallel halves in common centroid and a dummy ring |
+| precella/resistors.py | res_xhigh_po arrays of one segment width, with dummies and matched pairs |
 | precella/bias.py | the PTAT bias current against temperature, in ngspice and in silicon |
 | precella/sizing.py | ladder and biquad element values, the pair's linear range, the ideal ladder and the comparison with it |
 | precella/description.py | ports and matched groups that each primitive returns with its cell |
