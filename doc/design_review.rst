@@ -3,7 +3,7 @@ Design review
 
 The plan of the library and of aaf1m (the architecture of Precella) was reviewed before design work by taking concrete cases through it at the worst corners, and every later change to the plan got the same review. The working of findings R1 to R11 and the figures quoted for them are in the design review of the first plan, section Findings. A second review filed three more cases, C1 to C3, and the review of their fixes found F1 to F6. The layout phase of the plan was then reviewed in turn (L1 to L5). The plan as it stands holds every fix below. Every limit named here is the specification's.
 
-The covering tests of R6 and R10 exist, and so do the comparison tests of R7, the array checks of L4 and the time lines of ``make test`` that cover F6 and L5. Every other row names the test or run that will cover it, which is not built yet, and its fix stands on the pending list until that run exists.
+The covering tests of R5, R6 and R10 exist, and so do the comparison tests of R7, the array checks of L4 and the time lines of ``make test`` that cover F6 and L5. Every other row names the test or run that will cover it, which is not built yet, and its fix stands on the pending list until that run exists.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ The covering tests of R6 and R10 exist, and so do the comparison tests of R7, th
      - The kit's DRC has no rule for an mcon or via over a gate, so a router via stack moved onto a 20 um gate is clean.
      - serious
      - The router places its own licon to poly, and the fault moves one of these onto the channel, where licon.5 fires.
-     - Not built yet: the router fault entry expecting drc licon.5.
+     - The fault router_poly_contact of the primitive sweep, caught by drc ota5t/licon.5.
    * - R6
      - A group with no fingers has a NaN centroid that passes every comparison, and the ring check passes when it finds no pair or mirror.
      - serious

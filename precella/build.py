@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import capacitors, primitives, resistors, sizing
+from .blocks import ota5t
 from .draw import new_layout
 
 # the common MiM unit of aaf1m's capacitors
@@ -27,6 +28,7 @@ SWEEP = {
     "res_1": (resistors.single, 1),
     "res_ptat": (resistors.single, resistors.PTAT_SEGMENTS),
     "res_divider": (resistors.divider,),
+    "ota5t": (ota5t.routed,),
 }
 
 

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
@@ -12,6 +12,7 @@ BODY = {"nmos": "vss", "pmos": "vdd"}
 class Primitive:
     cell: db.Cell
     description: Description
+    pins: list[tuple[str, str, object]] = field(default_factory=list)
 
 
 def _units(first: str, second: str, fingers: int) -> list[str]:
@@ -48,7 +49,7 @@ def mos(layout, name: str, kind: str, w: float, l: float, fingers: int) -> Primi
               top_tracks=["d"], bottom_tracks=["s"])
     ports = ["d", "g", "s", "b"]
     drawn = draw_stack(layout, name, [row], "b", ports)
-    return Primitive(drawn.canvas.cell, Description(name, ports))
+    return Primitive(drawn.canvas.cell, Description(name, ports), drawn.pins)
 
 
 def pair(layout, name: str, kind: str, w: float, l: float, fingers: int) -> Primitive:
@@ -62,7 +63,7 @@ def pair(layout, name: str, kind: str, w: float, l: float, fingers: int) -> Prim
         _member("a", kind, "inp", "outp", "tail", fingers, ports),
         _member("b", kind, "inn", "outn", "tail", fingers, ports),
     ]
-    return Primitive(drawn.canvas.cell, Description(name, ports, [Group("pair", "pair", members)]))
+    return Primitive(drawn.canvas.cell, Description(name, ports, [Group("pair", "pair", members)]), drawn.pins)
 
 
 def pair_iso(layout, name: str, kind: str, w: float, l: float, fingers: int) -> Primitive:
@@ -79,7 +80,7 @@ def pair_iso(layout, name: str, kind: str, w: float, l: float, fingers: int) -> 
         _member("a", kind, "inp", "outp", "tail", fingers, ports),
         _member("b", kind, "inn", "outn", "tail", fingers, ports),
     ]
-    return Primitive(drawn.canvas.cell, Description(name, ports, [Group("pair", "pair", members)]))
+    return Primitive(drawn.canvas.cell, Description(name, ports, [Group("pair", "pair", members)]), drawn.pins)
 
 
 def mirror(layout, name: str, kind: str, w: float, l: float, fingers: int) -> Primitive:
@@ -93,7 +94,7 @@ def mirror(layout, name: str, kind: str, w: float, l: float, fingers: int) -> Pr
         _member("ref", kind, "in", "in", rail, fingers, ports),
         _member("out", kind, "in", "out", rail, fingers, ports),
     ]
-    return Primitive(drawn.canvas.cell, Description(name, ports, [Group("mirror", "mirror", members)]))
+    return Primitive(drawn.canvas.cell, Description(name, ports, [Group("mirror", "mirror", members)]), drawn.pins)
 
 
 def cascode_mirror(layout, name: str, kind: str, w: float, l: float, fingers: int) -> Primitive:
@@ -118,7 +119,7 @@ def cascode_mirror(layout, name: str, kind: str, w: float, l: float, fingers: in
         Group("upper", "mirror", [_member("m3", kind, "in", "in", "a", fingers, ports),
                                   _member("m4", kind, "in", "out", "b", fingers, ports)]),
     ]
-    return Primitive(drawn.canvas.cell, Description(name, ports, groups))
+    return Primitive(drawn.canvas.cell, Description(name, ports, groups), drawn.pins)
 
 
 def _runs(order):

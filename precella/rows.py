@@ -103,6 +103,7 @@ class Drawn:
     ring: Box
     boundary: Box
     outer_rings: dict[str, Box] = field(default_factory=dict)
+    pins: list[tuple[str, str, Box]] = field(default_factory=list)
 
 
 def check_size(w: float, l: float):
@@ -158,6 +159,7 @@ def draw_stack(layout, name: str, rows: list[Row], ring_net: str, ports: list[st
     fingers = []
     tracks: dict[str, list[float]] = {}
     gate_ranges = []
+    poly_pins = []
 
     # rows, bottom to top
     y = 0.0
@@ -165,7 +167,7 @@ def draw_stack(layout, name: str, rows: list[Row], ring_net: str, ports: list[st
         below = _FIRST_TRACK + TRACK_PITCH * (len(row.bottom_tracks) - 1) + TRACK_HEIGHT / 2 if row.bottom_tracks else _NPC_HIGH
         base = y + below
         offset = snap((width - plan.width) / 2)
-        fingers += _draw_row(canvas, row, plan, offset, base, tracks, gate_ranges)
+        fingers += _draw_row(canvas, row, plan, offset, base, tracks, gate_ranges, poly_pins)
         above = _FIRST_TRACK + TRACK_PITCH * (len(row.top_tracks) - 1) + TRACK_HEIGHT / 2 if row.top_tracks else _NPC_HIGH
         y = base + row.w + above + ROW_GAP
 
@@ -219,7 +221,17 @@ def draw_stack(layout, name: str, rows: list[Row], ring_net: str, ports: list[st
     if kind == "pmos":
         canvas.rect(tech.NWELL, boundary)
     canvas.rect(tech.HVI, boundary)
-    return Drawn(canvas, fingers, ring, boundary, outer_rings)
+
+    # pins for the router: port tracks at both boundary edges, and free gate ends
+    pins = list(poly_pins)
+    pins.append((ring_net, "met1", Box(ring.left, ring.bottom, ring.left + _STRIP, ring.top)))
+    for net, levels in tracks.items():
+        if net in ports or net == ring_net:
+            for level in levels:
+                for x in (boundary.left, boundary.right - TRACK_HEIGHT):
+                    pins.append((net, "met2", Box(x, level - TRACK_HEIGHT / 2, x + TRACK_HEIGHT,
+                                                  level + TRACK_HEIGHT / 2)))
+    return Drawn(canvas, fingers, ring, boundary, outer_rings, pins)
 
 
 def _ring_label(canvas, ring: Box, net: str):
@@ -255,7 +267,7 @@ def _frame(hole: Box, outer: Box) -> list[Box]:
             Box(hole.right, hole.bottom, outer.right, hole.top)]
 
 
-def _draw_row(canvas, row, plan, offset, base, tracks, gate_ranges):
+def _draw_row(canvas, row, plan, offset, base, tracks, gate_ranges, poly_pins):
     w, l = row.w, row.l
     top = base + w
 
@@ -315,6 +327,13 @@ def _draw_row(canvas, row, plan, offset, base, tracks, gate_ranges):
         tracks.setdefault(net, [])
         if level not in tracks[net]:
             tracks[net].append(level)
+
+    # a gate's far end is a poly pin where no bus runs over it, so that a route can contact both ends
+    for finger in fingers:
+        other = "bottom" if row.gate_side[finger.gate] == "top" else "top"
+        x0, x1 = finger.box.left, finger.box.right
+        if not any(side == other and span[0] < x1 and span[1] > x0 for (_, side), span in buses.items()):
+            poly_pins.append((finger.gate, "poly", band_box(other, x0, x1, 0.0, _POLY_END)))
 
     # dummies: gate tied to the outer strip through li
     for index, (left, right, net, left_net, right_net) in enumerate(plan.gates):

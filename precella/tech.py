@@ -90,6 +90,7 @@ _RULES = [
     Rule("licon.11", 0.055, "diffusion licon to gate"),
     Rule("licon.14", 0.19, "poly licon to diffusion"),
     Rule("npc.1", 0.27, "npc width"),
+    Rule("npc.2", 0.27, "npc spacing"),
     Rule("licon.15", 0.10, "npc overlap of poly licon"),
     Rule("nsd.5a", 0.125, "implant overlap of diffusion and tap"),
     Rule("hvi.enclosure", 0.185, "thick-oxide marker overlap of diffusion and tap, as the kit's Magic device generator draws it"),

@@ -44,7 +44,7 @@ TRANSISTOR_CELLS = sorted(name for name, entry in build.SWEEP.items() if len(ent
 
 def test_sweep_has_its_transistor_cells():
     assert "pair_n" in TRANSISTOR_CELLS and "cascode_mirror_p" in TRANSISTOR_CELLS
-    assert all(name.startswith(("mim_", "res_")) for name in set(build.SWEEP) - set(TRANSISTOR_CELLS))
+    assert all(name.startswith(("mim_", "res_", "ota")) for name in set(build.SWEEP) - set(TRANSISTOR_CELLS))
 
 
 @pytest.mark.parametrize("name", TRANSISTOR_CELLS)

@@ -233,6 +233,8 @@ def extract(path, cell_name: str) -> Extraction:
         if entry.severity.to_i() >= db.Severity.Warning.to_i()
     ]
 
+    # a block holds its primitives as instances, so its devices are read from the flattened netlist
+    l2n.netlist().flatten()
     circuit = l2n.netlist().circuit_by_name(top.name)
     fingers = []
     deep = db.Region(top.begin_shapes_rec(layer_index(tech.DNWELL))).merged()

@@ -30,14 +30,16 @@ The project needs Python 3.11 or newer, Magic, Netgen, ngspice, KLayout and the 
 | precella/resistors.py | res_xhigh_po arrays of one segment width, with dummies and matched pairs |
 | precella/bias.py | the PTAT bias current against temperature, in ngspice and in silicon |
 | precella/sizing.py | ladder and biquad element values, the pair's linear range, the ideal ladder and the comparison with it |
+| precella/router.py | Manhattan router on li, met1 and met2 with its own licon, mcon and via |
+| precella/blocks/ | blocks placed from the primitives and wired by the router (ota5t so far) |
 | precella/description.py | ports and matched groups that each primitive returns with its cell |
 | precella/checks/ | own centroid and guard-ring checks that read the GDS |
 | precella/build.py | builds the sign-off sweep into build/gds/ |
 | cells/ | SPICE schematics, written apart from the layout |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| tests/ | unit tests and planted faults (tests/faults/) |
-| doc/ | design review, primitive limits, ladder sizing |
+| tests/ | unit tests, planted faults (tests/faults/) and routing cases (tests/cases/) |
+| doc/ | design review, primitive limits, ladder sizing, router |
 
 ## Status
 
