@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 
 TOOLS := magic netgen ngspice klayout signoff
 
-.PHONY: aaf1m primitives test tools venv unit signoff pending checks clean
+.PHONY: aaf1m primitives test tools venv unit signoff pending checks thermal crossings clean
 
 aaf1m: primitives
 
@@ -37,8 +37,16 @@ checks: primitives
 	  $(PYTHON) -m precella.checks.ring build/gds/$$cell.gds build/gds/$$cell.json || exit 1; \
 	done
 
+thermal: venv
+	$(VENV_PYTHON) -m precella.thermal --short
+
+# runs outside CI: the thermal bench's whole grid
+crossings: venv
+	$(VENV_PYTHON) -m precella.thermal
+
 signoff: primitives
 	signoff run signoff/primitives.toml
+	signoff run signoff/ota.toml
 	signoff run signoff/aaf1m.toml
 
 pending:
@@ -49,7 +57,9 @@ test: tools
 	@start=$$(date +%s); $(MAKE) --no-print-directory unit; echo "time: unit tests $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory aaf1m PYTHON=$(VENV_PYTHON); echo "time: layout build $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory checks PYTHON=$(VENV_PYTHON); echo "time: own layout checks $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory thermal; echo "time: thermal bench $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/primitives.toml; echo "time: signoff primitives $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run signoff/ota.toml; echo "time: signoff ota $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/aaf1m.toml; echo "time: signoff aaf1m $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory pending
 

@@ -3,7 +3,7 @@ Design review
 
 The plan of the library and of aaf1m (the architecture of Precella) was reviewed before design work by taking concrete cases through it at the worst corners, and every later change to the plan got the same review. The working of findings R1 to R11 and the figures quoted for them are in the design review of the first plan, section Findings. A second review filed three more cases, C1 to C3, and the review of their fixes found F1 to F6. The layout phase of the plan was then reviewed in turn (L1 to L5). The plan as it stands holds every fix below. Every limit named here is the specification's.
 
-The covering tests of R5, R6 and R10 exist, and so do the comparison tests of R7, the array checks of L4 and the time lines of ``make test`` that cover F6 and L5. Every other row names the test or run that will cover it, which is not built yet, and its fix stands on the pending list until that run exists.
+Each row names the test or run that covers it. Where that cover is not built yet the row says so, and its fix stands on the pending list until the run exists. Rows judged on the schematic name the extracted run that is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -18,17 +18,17 @@ The covering tests of R5, R6 and R10 exist, and so do the comparison tests of R7
      - Every current scales with T/R(T), which is 1.69 at 125 C in silicon, so the first plan's 25 uA for each of eleven OTAs drew about 465 uA at ss_hot and fs_hot against the 300 uA limit.
      - blocking
      - The current is budgeted at 125 C with the resistor 15 % low (C3), so the typical total is at most 150 uA. That is about 11.8 uA for each OTA with its CMFB and at most 20 uA for the bias block and the VCM divider.
-     - Not built yet: the op bench at every corner and the thermal bench at 125 C with the resistor at both spread limits.
+     - The thermal bench (``make thermal`` in CI, its whole grid in ``make crossings``) at 125 C with the resistor at both spread limits, and the OTA's op bench at every corner (signoff/ota.toml, on the schematic). Not built yet: the filter's op bench after extraction.
    * - R2
      - The PTAT bias raises the overdrive with temperature. At ss_hot and 3.0 V with the pair's gates at 1.5 V, the first plan's tail kept only 0.12 to 0.16 V, delivered 74 to 84 % of its current, and G fell by 8 to 14 %.
      - blocking
      - The tail keeps at least 0.25 V at ss_hot and 3.0 V with every saturation voltage at 1.69 times its tt value. Gin sets the overdrive, because its gates sit at 1.5 V, so the input pair runs at about 0.21 V overdrive at tt or has a deep-n-well body tie (L1). VCM is chosen from this study, and there is no cold floor.
-     - Not built yet: the OTA's tail-headroom rows, a headroom bench at ss_hot and 3.0 V that prints the tail's drain-source voltage against its saturation voltage, and the thermal bench.
+     - The OTA's rows ota_tail and ota_tail_gin at every corner (signoff/ota.toml, on the schematic), and the thermal bench. Not built yet: the rows after extraction.
    * - R3
      - ngspice ignores tc1 and tc2 of res_xhigh_po, so every signed-off run at minus 40 or 125 C sees a flat resistor. A constant-gm bias would look flat there and drift 28 % in silicon, and the current at 125 C reads 1.33 instead of 1.69 times its 27 C value.
      - serious
      - A thermal bench with a plain resistor carrying the combined model card's coefficients, the larger of the kit's two model sets (L2), holds f-3dB, current and headroom at minus 40, 27 and 125 C. The passive corners are at 27 C, and the datasheet states the limit.
-     - Not built yet: the thermal bench, with a test that its resistor gives the combined card's value at 27 C and its coefficients at minus 40 and 125 C.
+     - The thermal bench, with tests in tests/test_thermal.py that its plain resistor gives the combined card's value at 27 C within 1 % and follows the card's coefficients at minus 40 and 125 C.
    * - R4
      - With the passives typical at all five transistor corners, f-3dB stays between 0.90 and 0.99 MHz, and a filter with C3 halved reads 1.26 to 1.37 MHz and 41 to 45 dB at 3 MHz, inside both rows.
      - serious
@@ -58,7 +58,7 @@ The covering tests of R5, R6 and R10 exist, and so do the comparison tests of R7
      - The first plan asked 70 nV/sqrt(Hz) for each OTA, below the 73 nV/sqrt(Hz) of the input pair alone, while the ladder's noise gain (about 3.2 MHz equivalent) lets the 300 uVrms row allow about 168 nV/sqrt(Hz).
      - serious
      - At most 128 nV/sqrt(Hz) equivalent for each OTA at 27 C, taken on its total in-band noise with flicker included (F5), a flicker corner at or below 50 kHz, and the gate area sized from the integrated noise.
-     - Not built yet: the noise bench at every corner and an OTA noise bench at 27 C.
+     - The OTA noise row ota_noise at the three corners at 27 C (signoff/ota.toml, on the schematic). Not built yet: the filter's noise bench after extraction.
    * - R10
      - The kit varies the MiM edge by 0.095 um on each side, so a 3 um unit spreads by plus 18 and minus 16 %, and the fast crossing reached 1.21 MHz and 39.6 dB at 3 MHz.
      - minor
@@ -83,7 +83,7 @@ The covering tests of R5, R6 and R10 exist, and so do the comparison tests of R7
      - The current follows 1/R, and R has a process spread of plus or minus 15 %. With R 15 % low, 170 uA typical becomes 338 uA at 125 C (170 times 1.69, divided by 0.85). No planned run sees it, because rc_fast is at 27 C (about 200 uA), the hot corners have a flat resistor (about 226 uA) and the thermal bench used the nominal resistor (287 uA).
      - blocking
      - The typical current is capped at 150 uA (about 11.8 uA for each OTA with its CMFB, at most 20 uA for the bias block and VCM divider), which gives 298.6 uA in that case. The thermal bench runs with the resistor at both spread limits, at ss and ff, at 3.0 and 3.6 V, and holds current and headroom there.
-     - Not built yet: the thermal bench with the resistor spread, and the op bench at every corner.
+     - The thermal bench at both resistor spread limits, ss and ff, 3.0 and 3.6 V, and the OTA's current rows at every corner. Not built yet: the filter's op bench after extraction.
 
 The collapse that was filed with C1 does not occur with the pair that the plan held then (W/L 3/4 at 2.55 uA a device), so only the missing range stood as a finding. The single-device ngspice decks in doc/review/c1 hold nfet_g5v0d10v5 with bulk at ground, drain at 1.5 V and an ideal current sink at the source, and print the source voltage of a W/L 3/4 and a 6/8 device. In doc/review/c1/pair_tt_27_ref.sp (tt, 27 C, 2.55 uA) the 3/4 device has a gm/Id of 7.3 per volt (0.28 V overdrive, G of 9.3 uS), and with its gate at 1.5 V its source, which is the tail's drain, sits at 0.32 V. In doc/review/c1/pair_ss_125_silicon.sp (ss, 125 C, 1.69 times the current) it sits at 0.27 V. The gate-source voltage there is 1.23 V, whereas VCM at 1.8 V with 0.25 V across the tail would need 1.55 V, so tail headroom does not push VCM to 1.8 V. In doc/review/c1/pair_ss_125_silicon_rlow.sp (1.69/0.85 times the current, the resistor 15 % low) the source falls to 0.24 V. The 6/8 device reads 0.33, 0.28 and 0.25 V in the same three decks.
 
@@ -114,22 +114,22 @@ The fixes for C1 to C3 change the plan, so they were reviewed on their own again
      - C1's headroom condition (0.25 V across Gin's tail with its gates at 1.5 V at ss and 125 C with the resistor 15 % low) exists only in silicon. The signed-off hot corners have a flat resistor and leave a W/L 3/4 pair above the floor, while the model card's coefficient and the resistor 15 % low take it below.
      - serious
      - The thermal bench also drives Gin at VDD/2 and holds the tail margin at ss and 125 C with the resistor 15 % low. The mc and psrr benches drive the input at VDD/2 as well.
-     - Not built yet: the thermal bench.
+     - The thermal bench, which drives Gin's gates at 1.5 V in a second operating point of every case.
    * - F3
      - Meeting C1 by resizing Gin's pair alone costs HD3 and lets Gin's G drift against the other cells by more than the gain-matching budget allows.
      - serious
      - All eleven OTAs stay one cell. The OTA study weighs a body tie of the input pair to its source in a deep-n-well p-well against a longer pair, and records the choice.
-     - Not built yet: the OTA study and the headroom bench.
+     - doc/ota.rst records the choice of a 12 um pair with its body on its source in deep n-well, and the headroom it gives.
    * - F4
      - G ro of at least 300 cannot be met at 125 C with a W/L 3/4 input pair, whatever its load, because the pair's own gm/gds falls below 300 there with the resistor 15 % low.
      - serious
      - The input pair is at least 8 um long, or cascoded with the cascode's saturation voltage counted in the headroom study.
-     - Not built yet: the OTA bench for G ro at every corner.
+     - The OTA row ota_g_ro at every corner (signoff/ota.toml, on the schematic). Not built yet: the row after extraction.
    * - F5
      - With every OTA exactly at the white-noise budget of R9 and at the highest flicker corner it allows, the integrated noise comes close to the noise row's limit at the slow hot corner with the resistor and the capacitors at their high spread limits, a corner that no signed-off run simulates.
      - minor
      - The noise budget of an OTA is set on its total in-band noise, flicker included, at about 128 nV/sqrt(Hz) equivalent.
-     - Not built yet: the OTA noise bench at 27 C and the noise bench at every corner.
+     - The OTA noise row at 27 C. Not built yet: the filter's noise bench after extraction.
    * - F6
      - The first CI budget (5 minutes for set-up and unit tests, 5 for layout and views, 50 for signoff) held no time for the own checks, the settle check at seven corners or the thermal bench's whole grid.
      - minor
@@ -192,12 +192,12 @@ The layout phase of the plan and its changed budgets got the same review. The wo
      - A W/L 5/8 input pair at 0.29 V overdrive and 2.87 uA a device, with gates and drains at 1.5 V, leaves its common source at 0.227 V at ss and 125 C with 1.5 times the current, and at 0.195 V with the resistor also 15 % low, under the 0.25 V floor.
      - blocking
      - The input pair runs at about 0.21 V overdrive (W/L 7/8 keeps 0.327 and 0.304 V in the same two cases), or has a deep-n-well body tie, as the OTA study weighs. HD3 at the cold corner falls to about minus 48 dB and the gate capacitance rises to about 118 fF, and both are counted.
-     - Not built yet: the OTA's tail-headroom rows with Gin's gates at 1.5 V, and the thermal bench at 125 C with the resistor 15 % low.
+     - The OTA's tail rows with Gin's gates at 1.5 V and the thermal bench at 125 C with the resistor 15 % low.
    * - L2
      - The review found that ngspice applies the resistor's temperature coefficient with the kit's libs.tech/ngspice models (163.6, 147.3 and 129.9 kOhm at minus 40, 27 and 125 C) and read tc1 as minus 1.47e-3. The sign-off runs load the combined models, where the resistor reads 147.3 kOhm at all three temperatures, and the combined card's tc1 is minus 1.47e-3 less 5e-7 times the 2000 ohm sheet value, which is minus 2.47e-3.
      - serious, in part wrong
      - The plan names both model sets. The thermal bench keeps the combined card's larger coefficient, so the current budget stays the conservative one.
-     - Not built yet: the thermal bench's test that its plain resistor follows the combined card's coefficients.
+     - The thermal bench's tests of its plain resistor against the combined card's value and coefficients.
    * - L3
      - The kit's corner files give camimc of 1.778 and 2.231 fF/um2 and cpmimc of 0.03 and 0.35 fF/um, so a 4 um unit spreads by minus 15.6 and plus 15.4 %. For 0.91 MHz at tt, rc_fast comes near 1.19 MHz and rc_slow near 0.715 MHz, which leaves about 1 % of margin at each end of the window.
      - serious

@@ -49,7 +49,7 @@ The body of an nmos is the substrate ring (b or vss) and that of a pmos the n-we
 Operating point of the benches
 ------------------------------
 
-Every bench biases its cell as the OTA does. An input device carries 2.8 uA at 27 C, and an OTA's tail carries 5.6 uA of the 11.8 uA that the current budget leaves for each OTA with its CMFB. The input common mode is VDD/2, and the output common mode VCM, which is not chosen yet, is taken as VDD/2 too.
+Every bench biases its cell as the OTA does. The first sweep took an input device at 2.8 uA at 27 C and an OTA's tail at 5.6 uA of the 11.8 uA that the current budget leaves for each OTA with its CMFB, and the benches of the pair and the load keep those figures. The finished OTA's tail carries 5.172 uA at tt (doc/ota.rst), which the tail mirror's bench uses. The input common mode is VDD/2, and so is VCM.
 
 The PTAT core sets every current to I = n UT ln(K)/R, so the current follows T/R(T). Each corner of signoff/primitives.toml carries two parameters from precella/bias.py, and the mirror and pair benches scale their currents by them. iscale is T over 300.15 K, which is what ngspice gives, because it holds res_xhigh_po flat in temperature with the kit's combined models. iscale_si also divides by R(T)/R(27 C) from the model card's coefficients (tc1 of minus 2.47e-3 and tc2 of 2.7e-6), which is what silicon gives. A test holds the file's values to the module.
 
@@ -79,7 +79,7 @@ The PTAT core sets every current to I = n UT ln(K)/R, so the current follows T/R
    * - CELL_id (8 devices)
      - The gate is driven by one diode-connected kit finger of the cell's own size that carries 1.4 uA per square (1.176 uA for W 0.42, L 0.5 and 1.75 uA for W 5, L 4). Source and body are on their rail, and the drain is held at VDD/2. For a pmos the magnitude of the drain current is printed.
    * - mirror_n_ratio
-     - Two copies, 5.6 uA times iscale and times iscale_si into in. Each output is the common source of eight kit fingers of W 1.5, L 8 with their gates at VDD/2, which is where the input pair puts the tail. Prints the ratio errors of both copies, and the output resistance of the first from its admittance at 1 Hz with the common source held at ac ground by a 1 F capacitor. va_v is that resistance times the output current.
+     - Two copies, 5.172 uA (four of the OTA's bias currents at tt) times iscale and times iscale_si into in. Each output is the common source of eight kit fingers of W 2.25, L 12 with their body on that node and their gates at VDD/2, which is where the OTA's input pair puts the tail. Prints the ratio errors of both copies, and the output resistance of the first from its admittance at 1 Hz with the common source held at ac ground by a 1 F capacitor. va_v is that resistance times the output current.
    * - cascode_mirror_p_ratio
      - Two copies, 2.8 uA times iscale and times iscale_si out of in, which is one load branch. The output is held at VDD/2. Prints the ratio errors and the output resistances from the admittance at 1 Hz.
    * - pair_n_offset
@@ -239,7 +239,7 @@ Output resistance
 
 G ro is the product of G and the OTA's differential output resistance. With G half the gm of an input device and the differential output resistance twice the resistance r of each output node to ground, G ro equals gm times r. Each output node sees the input device's drain and the load in parallel, and the row gives each half of the conductance that G ro of 300 allows. The load must then show at least 600/gm. At the tt point the plan sets G near 9.1 uS, so gm is 18.2 uS and the load needs 33.0 MOhm. The PTAT bias holds G near constant over temperature, so the limit is the same at every corner. The fault cascode_bypassed takes the cascode out in the schematic and the layout, and the faults check of the signoff run reads 12.6 to 16.0 MOhm at the five corners, so every corner fails this row.
 
-The tail's output resistance does not enter G ro. It sets how far the tail current, and with it G, moves when the common source moves. Gin's pair sits at the front end's common mode VDD/2 and every other pair at VCM, so Gin's G differs from the others by dV/(2 va), where dV is the difference of the two common modes and va is the tail's output resistance times its current. G mismatch between cells is a DC gain error, and the row gives this effect a quarter of the 0.2 dB gain budget (0.58 % of G). VCM is not chosen yet, and the row takes dV as 0.15 V, which is VDD/2 at 3.3 V less a VCM of 1.5 V, the gate voltage that the plan's headroom cases use. The tail then needs va of at least 12.9 V. The quarter split and the 0.15 V are judgements. At ss_hot and sf_cold the tail sits at 0.29 and 0.34 V and reads 4.2 and 12.3 V, and at rc_slow (ss at 3.0 V and 27 C) it reads 6.4 V, so the row is not met there and stands on signoff/pending. The OTA study must hold VCM close to VDD/2 or give the tail more headroom. Widening or lengthening the tail alone does not reach the row. With the schematic of mirror_n at four fingers a device and the bench as it stands (``signoff sim signoff/primitives.toml mirror_n_ratio --schematic``), va at ss_hot reads 4.20 V at W 8, L 4, 5.93 V at W 16, L 4, 4.54 V at W 16, L 8, 6.37 V at W 24, L 6 and 7.36 V at W 32, L 4, and at rc_slow 6.40, 7.89, 7.34, 8.78 and 8.94 V. The tail's drain sits at 0.29 V at both corners whatever its size, because the pair's gate-source voltage sets it. The isolated pair with its body on tail lifts the common source to 0.388 V at ss_hot (section Isolated pair), so the tail's headroom, and with it this row, is settled by the OTA study's choice of input pair and VCM.
+The tail's output resistance does not enter G ro. It sets how far the tail current, and with it G, moves when the common source moves. Gin's pair sits at the front end's common mode VDD/2 and every other pair at VCM, so Gin's G differs from the others by dV/(2 va), where dV is the difference of the two common modes and va is the tail's output resistance times its current. G mismatch between cells is a DC gain error, and the row gives this effect a quarter of the 0.2 dB gain budget (0.58 % of G). VCM was not chosen when the row was set, and the row takes dV as 0.15 V, which is VDD/2 at 3.3 V less a VCM of 1.5 V, the gate voltage that the plan's headroom cases use. The tail then needs va of at least 12.9 V. The quarter split and the 0.15 V are judgements. With the pair of the first primitive sweep (W 1.5, L 8, body on the substrate) and 5.6 uA, the tail sat at 0.29 V at ss_hot and read 4.2 V, and widening or lengthening the tail alone did not reach the row (at ss_hot 5.93 V at W 16, L 4, 4.54 V at W 16, L 8, 6.37 V at W 24, L 6 and 7.36 V at W 32, L 4, from ``signoff sim signoff/primitives.toml mirror_n_ratio --schematic``). The OTA study then chose a 12 um pair with its body on its common source and VCM at VDD/2 (doc/ota.rst), and the bench now loads the tail with that pair at the tail current of the finished bias block. The common source sits at 0.42 V at ss_hot, and the row holds at every corner, with 14.8 V at ss_hot the least. VCM at VDD/2 also gives Gin and the other cells one input common mode, so the 0.15 V that the row assumes is a margin rather than the operating case.
 
 Input pair offset and G
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -563,4 +563,4 @@ The tables below come from ``signoff run signoff/primitives.toml`` of this revis
 Misses
 ~~~~~~
 
-mirror_n_va is not met at ss_hot (4.20 V), rc_slow (6.40 V) and sf_cold (12.25 V) against 12.9 V. The rows of nmos_min_f1 and nmos_min_f4 do not catch a doubled width. pair_n_g_mismatch cannot see current-factor mismatch, which the kit's models lack. No row holds G or G ro of the OTA yet. The ring check does not know that pair_n_iso must be isolated, and the extracted netlist holds about half of the isolated p-well's junction capacitance. Each of these stands on signoff/pending. mim_1 has no matched group, because two single units cannot share a centroid, and the resistor rows do not cover the body's temperature coefficient, which ngspice leaves out.
+The rows of nmos_min_f1 and nmos_min_f4 do not catch a doubled width. pair_n_g_mismatch cannot see current-factor mismatch, which the kit's models lack. The ring check does not know that pair_n_iso must be isolated, and the extracted netlist holds about half of the isolated p-well's junction capacitance. Each of these stands on signoff/pending. mim_1 has no matched group, because two single units cannot share a centroid, and the resistor rows do not cover the body's temperature coefficient, which ngspice leaves out.

@@ -33,9 +33,10 @@ def test_samples_give_least_and_greatest(tmp_path, first, second):
     assert "     - 2, -2.000 to 3.000" in results_table.table(write(tmp_path, lines))
 
 
-def test_missing_corner_fails(tmp_path):
-    with pytest.raises(ValueError, match="no value at rc_fast"):
-        results_table.table(write(tmp_path, every_corner("id", 1.0)[:-1]))
+def test_row_at_fewer_corners_is_blank_there(tmp_path):
+    text = results_table.table(write(tmp_path, every_corner("id", 1.0)[:1]))
+    assert text.count("     - 1.000") == 1
+    assert text.count("     -\n") == len(results_table.CORNERS) - 1
 
 
 def test_unknown_place_fails(tmp_path):

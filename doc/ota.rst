@@ -1,0 +1,122 @@
+OTA and bias block
+==================
+
+Every transconductor of aaf1m is one cell, ``ota``, a fully differential single-stage OTA with its own common-mode feedback, and one block, ``bias``, feeds all eleven. Both are schematics of kit devices, written by cells/ota_cells.py into cells/ota.spice and cells/bias.spice, and their layouts are not drawn yet. signoff/ota.toml holds their rows at the specification's seven corners, which are judged on the schematic until the layouts exist.
+
+OTA
+---
+
+An nmos input pair with its body on its common source drives the two outputs, each loaded by a cascoded pmos current source. G is half the transconductance of one input device, the differential current through a floating load for a unit differential input. Two nmos pairs sense the outputs against vcm, one pair for each output, and the current of their vcm-side devices sets the load through a pmos diode. A rise of the outputs' common mode takes current from that diode, so the loads deliver less and the outputs fall. One bias current from the bias block (1.293 uA at tt) enters an nmos diode, and the tail, the two sensing pairs' tails and the cascode bias are copies of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 12 16 30
+
+   * - Devices
+     - W/L (um)
+     - Fingers
+     - Current at tt
+     - Role
+   * - A, B
+     - 2.25/12
+     - 4 each
+     - 2.6 uA each
+     - input pair, in an isolated p-well with its body on tail, 2 dummies
+   * - NB, NT, NTC, NTD, NTB
+     - 8/4
+     - 1, 4, 1, 1, 1
+     - 1.29 uA a finger
+     - bias diode, tail, sensing pairs' tails, cascode bias
+   * - C1, C2, D1, D2
+     - 1.5/8
+     - 1 each
+     - 0.65 uA each
+     - sensing pairs: C on outp and vcm, D on outn and vcm
+   * - PM, PP, PN
+     - 4/4
+     - 1, 2, 2
+     - 1.29 and 2.6 uA
+     - common-mode diode and the two load sources
+   * - QP, QN
+     - 4/2
+     - 2 each
+     - 2.6 uA
+     - load cascodes
+   * - PB
+     - 1/10
+     - 1
+     - 1.29 uA
+     - cascode gate, one |Vgs| of a narrow device below VDD
+
+The OTA draws 10.32 uA at tt with its bias current, against the 11.8 uA that the plan's current budget gives each OTA with its CMFB.
+
+Bias block
+----------
+
+A beta multiplier sets the current, I = n UT ln(K) / R, with K = 8 (4 fingers of W 10, L 1 against 32) and R the four 5 um segments of res_xhigh_po that res_ptat holds (146.7 kOhm at tt). The core runs in weak inversion at 0.61 uA at tt, and the pmos mirror hands each of the eleven outputs 19/9 of it (9 fingers in each core branch, 19 in each output). By the formula, 0.61 uA over 146.7 kOhm takes n UT ln(K) of 90 mV, so the slope factor n comes out at 1.67, which also holds the body effect of the source-degenerated device. The ratio of 19/9 sets G at tt so that the filter's margins at the two passive corners are equal (doc/aaf1m.rst). The start-up circuit is a chain of eight pmos of W 0.42, L 20 from vdd to node st, which a copy of the core's nmos diode pulls low once the core runs, and an nmos of W 0.42, L 20 on st that pulls the pmos gate down while the core is off. vcm comes from the matched divider of res_divider, two halves of 8 segments of 30 um, so VCM is VDD/2. The block draws 2.34 uA at tt without the OTAs' bias currents.
+
+With VCM at VDD/2, the OTAs inside the filter and Gin, whose inputs sit at the front end's VDD/2, share one input common mode. The tail headroom is set by the pair's gate-source voltage at 1.5 V at 3.0 V, which the row ota_tail_gin holds.
+
+Choices
+-------
+
+The input pair is 12 um long. At L 8 (W 1.5) G ro read 314 at ss_hot against the 300 of the accuracy budget. At L 12 with W 2.25 the width-to-length ratio and G stay the same, and G ro reads 413 at ss_hot and 351 at rc_slow, the least over the seven corners. The differential input capacitance rises from 54 to 120 fF, and the predistortion counts it.
+
+The pair's body is tied to its common source in an isolated p-well in deep n-well, the cell pair_n_iso of the primitive sweep, rather than left on the substrate. With the body on vss the tail reads 0.303 V at ss_hot and 0.282 V with the gates at 1.5 V at fs_hot, in ngspice with a flat resistor. Silicon at 125 C gives 1.69 times the current instead of 1.33, and with the resistor 15 % low 1.99 times, which the review's single-device decks put about 0.06 V lower, under the 0.25 V floor. With the body tie the same rows read 0.416 and 0.387 V (0.427 and 0.397 V with the final bias ratio). The cost is the deep-n-well ring around each pair and the junction of the p-well to the deep n-well on the tail node, which the extracted netlist holds only as linear capacitance (signoff/pending, miss:dnw-junction-capacitance). The tail node carries the common mode only, so that capacitance does not enter G.
+
+The load is cascoded because the output resistance of each node must be at least 600/gm for G ro of 300, which the cascode gives with a wide margin (the cascode_mirror_p_rout row of the primitives reads 1.4 to 7.9 GOhm). The cascode gate PB is a narrow pmos diode (W 1, L 10), which leaves the load sources 0.47 V (ff_cold) to 0.74 V (ss_hot) of drain-source voltage. At L 4 the same diode left 0.22 V at ff_cold.
+
+Results on the schematic
+------------------------
+
+The tables below come from ``signoff run signoff/ota.toml`` of this revision, on the schematic. doc/results_table.py writes them from build/signoff/ota/spec/values.csv of that run.
+
+.. include:: ota_results.rst
+
+G moves by minus 12 % at ss_hot and plus 12 % at ff_cold against tt. The PTAT current holds G in strong inversion, and the pair here sits in moderate inversion, where G follows the current less than as its square root. ota_g's window is the one that keeps f-3dB in 0.70 to 1.19 MHz with the capacitors at their typical value, and the passive corners are judged on the filter, where the capacitors move as well.
+
+The limits are derived as follows. The capacitance rows take a third of C1 (0.98 pF) for the parasitics of node 1, which carries two OTA inputs and three outputs: 134 fF for an input with 20 fF for an output. The current rows take the 300 uA row less 20 uA for the bias block over eleven OTAs (25.4 uA), and the plan's 11.8 uA at tt. bias_ib spans 1.293 uA times 233/300 and 398/300 K, with the resistor 15 % high and low. bias_vcm gives VCM the 27 mV that the divider's ratio row of the primitives derives from the tail headroom margin.
+
+By hand, each input device of 108 um2 has 214 fF from gate to source in saturation (Cox of 2.977 fF/um2, two thirds of the area), so the differential input capacitance is about 107 fF, against 119.6 fF that ota_cin reads at tt, with the overlap and the dummies' edges making up the rest. At the operating point of tt, each input finger carries 0.642 uA with a gm of 4.392 uS and a gds of 6.08 nS (ngspice's device values, printed by an op run of the schematic with the outputs held at VDD/2). Half the pair's gm of 17.57 uS is 8.78 uS, against the 8.80 uS that ota_g reads, and gm over gds is 722, against the 680 of ota_g_ro, which also holds the load's finite output resistance. The pair's thermal noise alone is 2 x 4kT (2/3) / gm, which is 35 nV/sqrt(Hz). The simulated white density is 63 nV/sqrt(Hz) at 1 MHz, and the load sources make up the difference. Flicker noise brings the density to 167 nV/sqrt(Hz) at 1 kHz, and the equivalent density over 1 kHz to 1 MHz is 64.3 nV/sqrt(Hz), half the budget.
+
+Crossings
+---------
+
+The OTA's three benches were run once, with ``signoff sim --schematic`` on a scratch configuration of four crossing corners that is not kept: ss at minus 40 C and 3.0 V, ff at 125 C and 3.0 V, ss at 27 C and 3.0 V with res and cap low, and ff at 27 C and 3.6 V with res and cap high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 15 15
+
+   * - Corner
+     - G (uS)
+     - G ro
+     - tail (V)
+     - OTA current (uA)
+     - noise (nV/sqrt(Hz))
+   * - ss, -40 C, 3.0 V
+     - 9.27
+     - 337
+     - 0.404
+     - 7.84
+     - 54.4
+   * - ff, 125 C, 3.0 V
+     - 8.01
+     - 409
+     - 0.476
+     - 13.37
+     - 79.1
+   * - ss, 27 C, 3.0 V, res and cap low
+     - 9.28
+     - 408
+     - 0.394
+     - 11.68
+     - 62.7
+   * - ff, 27 C, 3.6 V, res and cap high
+     - 8.43
+     - 687
+     - 0.778
+     - 9.30
+     - 65.7
+
+Every row holds at the crossings. The temperature moves G by about minus 9 % at 125 C and plus 5 % at minus 40 C, and the process by about 1 %.

@@ -1,0 +1,264 @@
+Bias block start-up
+===================
+
+The beta multiplier of the bias block has a second operating point with no current, in which vn sits at vss and vp at vdd (the core itself is described in OTA and bias block, section Bias block). The start-up circuit leaves that state. While the core is off, the chain XS1 of eight pmos of W 0.42, L 20 pulls node st high, and XS3 on st pulls vp down, which turns on the mirror and with it the core. Once vn rises, XS2, a copy of the core's nmos diode, pulls st low, so XS3 is off at the operating point. The testbench benches/bias_startup.sp shows that the block starts and settles at every corner from a fast and a slow supply ramp, with a leakage on the core's gate nodes that holds an unaided core off. The planted fault startup_removed shows that the bench fails without the start-up circuit.
+
+Testbench
+---------
+
+The deck drives the bias block at its ports, apart from the leakage below, and runs three analyses in turn. An op run at the corner's supply gives the operating current of the output ib3, the output that the op bench reads. A transient then ramps the supply from 0 to the corner's VDD in 1 us and runs to 60 us. The deck then sets its parameter ramp to 10 ms, re-reads the netlist and runs a second transient to 12 ms. Both transients start from the all-zero state at zero supply.
+
+Each output ib1 to ib11 is loaded by a 0 V source to a common node held at 1.0 V, the load of the op bench. That node ramps from 0 to 1.0 V together with the supply, because a fixed 1.0 V would forward-bias the drain junction of every output pmos while VDD is still below it. After the ramp the load equals the op bench's.
+
+The transients use gear integration. In trial runs at tt, on an earlier sizing of the mirror, the trapezoidal rule read the settled current 0.15 to 0.36 % off its op value with maximum steps of 50 and 100 ns, by an amount that moved with the step, while gear read within 0.0001 % at 10 to 100 ns. The maximum step is 50 ns in the fast run and 10 us in the slow one.
+
+Leakage
+-------
+
+A plain 1 nA current source sits on each of the core's gate nodes, in the sense that holds the core off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 56
+
+   * - Source
+     - Connection
+     - Sense
+   * - ileakn
+     - from xbias.vn to vss
+     - pulls vn, the nmos gates, towards vss
+   * - ileakp
+     - from vdd into xbias.vp
+     - pulls vp, the pmos gates, towards vdd
+
+Junction leakage has the same sense on silicon, from the n+ drains on vn into the substrate and from the n-well into the p+ drains on vp. The reverse sense helps the core start. With the start-up circuit disconnected, the core stayed off after the 1 us ramp at tt, ff_cold, sf_cold and rc_slow without leakage, and only at sf_cold with both sources reversed (table below). The sources are constant, so at zero supply they hold vn at minus 0.28 V and vp at 0.33 V above vdd through the junctions, which is deeper off than silicon would be.
+
+ngspice creates a new node for a hierarchical name that the cell does not contain, and a source on such a node has no effect on the core. At the op point the deck therefore prints the distance of vn and of vp to the nearer rail. A gate node of the running core sits several tenths of a volt from both rails, and a node that ngspice made up reads about 1 nV. Under a layout, vn and vp must be labelled in the bias block's top cell for the sources to land on them.
+
+Window and tolerance
+--------------------
+
+The bias current counts as settled when it stays within 1 % of its operating value. f-3dB follows G, which follows the bias current as its square root with the input pair in strong inversion and at most linearly in weak inversion. So 1 % of current moves f-3dB by 0.5 to 1 %, which is the margin that the frequency budget of the Precella architecture (section Frequency budget) leaves at each end of the 0.70 to 1.19 MHz window.
+
+The specification sets no power-up time, so the windows are the project's own. The fast ramp must be settled 50 us after its end (51 us from its start), and the slow ramp 1 ms after its end (11 ms from its start). The settling time is measured from the start of the ramp, to the last time step at which the current lies outside the band, so it reads low by at most one step (50 ns or 10 us). Each transient runs 9 us or 1 ms past the end of its window, so a current that leaves the band after the window still counts, and a current that never enters the band reads the run's end (60 us or 12 ms), past the limit.
+
+The op run alone cannot show that the core starts. Without the start-up circuit the op itself landed on the off state at four corners (2.4 nA at tt), and an error against an op value that is off can read small. Each ramp therefore also holds the settled current within bias_ib's span.
+
+By hand, the slowest part of a start after the fast ramp is the swing of vp, which carries the gates of 227 pmos fingers of W 2, L 4 (M3, M4 and the eleven outputs), 3.6 pF at two thirds of Cox (2.977 fF/um2). vp must fall 1.03 V below vdd, and vn, with 0.79 pF on 40 nmos fingers of W 10, L 1, must rise 0.67 V, both on the core's 0.59 uA at tt (86.4 mV across the 146.7 kOhm resistor). That gives 6.3 us plus 0.9 us after the supply is up. Gate capacitance in weak inversion is below two thirds of Cox, so 7.2 us is an upper estimate, and the run reads 4.0 us after the end of the ramp (5.03 us from its start). The 50 us window is seven times the estimate.
+
+The slow ramp is long against those microseconds, so the current follows the operating point of the instantaneous supply and load, and its settling time is set by the supply. Op runs of the deck at tt (not kept) with the supply and the load both at 0.95 of their final values read 0.881 % low. With the error linear in the ramp, the current enters the band at 0.943 of the ramp, 9.43 ms, against 9.418 ms in the run. A core held off by leakage never enters the band, whatever the window.
+
+Figures and rows
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - Row
+     - Limit
+     - Figure
+   * - startup_vn_rail
+     - at least 0.1 V
+     - vn_rail_v, distance of vn to the nearer rail at the op point
+   * - startup_vp_rail
+     - at least 0.1 V
+     - vp_rail_v, the same for vp
+   * - startup_fast_err
+     - within 1 %
+     - fast_err_pct, ib3 at 51 us against the op value
+   * - startup_fast_settle
+     - at most 51 us
+     - fast_settle_us, settling time of the 1 us ramp
+   * - startup_fast_ib
+     - 0.87 to 2.02 uA
+     - fast_ib_ua, ib3 at 51 us
+   * - startup_slow_err
+     - within 1 %
+     - slow_err_pct, ib3 at 11 ms against the op value
+   * - startup_slow_settle
+     - at most 11 ms
+     - slow_settle_ms, settling time of the 10 ms ramp
+   * - startup_slow_ib
+     - 0.87 to 2.02 uA
+     - slow_ib_ua, ib3 at 11 ms
+
+The deck also prints ib_op_ua, the op value of ib3 in uA.
+
+Results on the schematic
+------------------------
+
+The figures below come from ``signoff run signoff/scratch_startup.toml``, a scratch configuration (not kept) that held signoff/ota.toml of this revision with the rows above, on the schematic, because no layout of the bias block exists yet. Every row was met on the schematic at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+     - rc_slow
+     - rc_fast
+     - Limit
+   * - vn_rail_v (V)
+     - 0.671
+     - 0.552
+     - 0.744
+     - 0.701
+     - 0.596
+     - 0.696
+     - 0.647
+     - at least 0.1
+   * - vp_rail_v (V)
+     - 1.034
+     - 0.940
+     - 1.090
+     - 1.210
+     - 0.818
+     - 1.066
+     - 1.004
+     - at least 0.1
+   * - fast_err_pct (%)
+     - -0.0001
+     - 0.0001
+     - 0.0002
+     - 0.0001
+     - 0.0002
+     - -0.0002
+     - -0.0002
+     - within 1
+   * - fast_settle_us (us)
+     - 5.03
+     - 6.27
+     - 4.20
+     - 5.12
+     - 5.04
+     - 6.20
+     - 4.19
+     - at most 51
+   * - fast_ib_ua (uA)
+     - 1.289
+     - 1.651
+     - 1.048
+     - 0.992
+     - 1.716
+     - 1.096
+     - 1.549
+     - 0.87 to 2.02
+   * - slow_err_pct (%)
+     - -0.0001
+     - 0.0001
+     - 0.0001
+     - -0.0000
+     - 0.0002
+     - -0.0003
+     - -0.0001
+     - within 1
+   * - slow_settle_ms (ms)
+     - 9.42
+     - 9.25
+     - 9.55
+     - 9.49
+     - 9.35
+     - 9.39
+     - 9.45
+     - at most 11
+   * - slow_ib_ua (uA)
+     - 1.289
+     - 1.651
+     - 1.048
+     - 0.992
+     - 1.716
+     - 1.096
+     - 1.549
+     - 0.87 to 2.02
+
+The settled current is 0.3 % below bias_ib of the op bench at tt (1.293 uA) because of the leakage. Without the two sources the deck's op run reads 1.293 uA as well.
+
+Fault
+-----
+
+tests/faults/startup_removed.patch ties the drain of XS3 to vss in cells/ota_cells.py, and its fault entry re-runs the generator. st still rises while the core is off, but nothing pulls vp down. In the same scratch run the fault was caught by startup_slow_ib at every corner, with the current 1 ms after the slow ramp between 0.038 and 0.18 nA against at least 0.87 uA.
+
+The other rows were read with ngspice on the bench's corner decks from ``signoff sim``, with the patched generator's bias subcircuit in place of the clean one. These decks are not kept. With the leakage of the bench, the core without start-up stayed off after both ramps at every corner, and the figures missed startup_fast_err, startup_fast_settle, startup_fast_ib, startup_slow_err, startup_slow_settle and startup_slow_ib at all seven corners. The op run found the off state at tt, fs_hot, rc_slow and rc_fast (1.5 to 2.5 nA), so there the error rows missed only because the op's off current and the transient's differ.
+
+The same decks were run with the leakage removed, reversed or on one node only, to find the sense that holds the core off. Each cell gives the state of the core at the end of the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 11 11
+
+   * - Leakage, start-up removed
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_hot
+     - rc_slow
+     - rc_fast
+   * - none, 10 ms ramp
+     - starts
+     - starts
+     - starts
+     - starts
+     - starts
+     - starts
+     - starts
+   * - none, 1 us ramp
+     - off
+     - starts
+     - off
+     - off
+     - starts
+     - off
+     - starts
+   * - reversed, 10 ms ramp
+     - starts
+     - starts
+     - starts
+     - starts
+     - starts
+     - starts
+     - starts
+   * - reversed, 1 us ramp
+     - starts
+     - starts
+     - starts
+     - off
+     - starts
+     - starts
+     - starts
+   * - vn only, either ramp
+     - off
+     - starts
+     - off
+     - off
+     - starts
+     - off
+     - off
+   * - vp only, either ramp
+     - off
+     - starts
+     - off
+     - off
+     - starts
+     - off
+     - off
+   * - both, the bench, either ramp
+     - off
+     - off
+     - off
+     - off
+     - off
+     - off
+     - off
+
+"Starts" means that the current was within 1 % of the op value of its deck, which was the running state in every such case, and "off" means that it stayed below 3 nA. Without leakage the unaided core starts from the slow ramp at every corner, as the Precella architecture states (section OTA). Leakage on one node alone does not hold it off at ss_hot and fs_hot, and leakage on both nodes holds it off at every corner.
+
+Limits of the bench
+-------------------
+
+Every figure is from the schematic, and the row items on the extracted layout stay open until the bias block is drawn. Only ib3 is measured. The leakage is a constant current and does not follow the junction's bias or temperature. ngspice reads the bias resistor flat in temperature, so at 125 C the core runs at 1.33 instead of 1.69 times its 27 C current (the Precella architecture, section Frequency budget), and the start at the hot corners is judged at that current.

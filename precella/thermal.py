@@ -1,0 +1,430 @@
+"""Thermal bench of the bias block and the eleven OTAs of aaf1m.
+
+ngspice holds res_xhigh_po flat in temperature with the kit's combined models,
+so the bias block's PTAT segments are swapped for one plain resistor that
+carries the model card's tc1 and tc2.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from . import bias
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "thermal"
+OTA_NETLIST = ROOT / "cells" / "ota.spice"
+BIAS_NETLIST = ROOT / "cells" / "bias.spice"
+
+SEGMENT = "sky130_fd_pr__res_xhigh_po_0p35"
+SEGMENT_WIDTH = 0.35
+PTAT_TOP, PTAT_BOTTOM = "vr", "vss"
+
+# res_xhigh_po body and heads, combined model card at its nominal corner
+SHEET_OHMS = 2000.0
+HEAD_OHM_UM = 188.2
+CARD_TNOM = 25.0
+TC1, TC2 = bias.TC1, bias.TC2
+
+SPREAD = {"low": 0.85, "nom": 1.0, "high": 1.15}
+TEMPS = (-40.0, 27.0, 125.0)
+PROCESSES = ("ss", "ff")
+SUPPLIES = (3.0, 3.6)
+
+# limits
+IDD_MAX_UA = 300.0
+TAIL_MIN_V = 0.25
+F3DB_MIN_MHZ, F3DB_MAX_MHZ = 0.70, 1.19
+F3DB_TT_MHZ, G_TT_US = 0.91, 9.1
+G_MIN_US = round(G_TT_US * F3DB_MIN_MHZ / F3DB_TT_MHZ, 6)
+G_MAX_US = round(G_TT_US * F3DB_MAX_MHZ / F3DB_TT_MHZ, 6)
+RESISTOR_TOLERANCE = 0.01
+
+OTAS = ("gin", "gs", "g2a", "g2b", "g2c", "g2d", "g4a", "g4b", "g4c", "g4d", "gl")
+TAILS = tuple(f"tail_{name}_v" for name in OTAS) + ("tail_gin_1v5_v",)
+FIGURES = ("idd_ua", "ib_ua", "vcm_v", *TAILS, "gm_side_us", "g_us")
+RESISTOR_FIGURES = tuple(f"{side}_{temp}_kohm" for temp in ("27", "m40", "125") for side in ("kit", "plain"))
+
+TIMEOUT_S = 120.0
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+PROBLEM = re.compile(r"error|warning from checkvalid|not available|singular|timestep too small|aborted|"
+                     r"no convergence|fatal", re.IGNORECASE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class ThermalError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    process: str
+    temp: float
+    spread: str
+    vdd: float
+
+    @property
+    def name(self) -> str:
+        temp = f"m{-self.temp:g}c" if self.temp < 0 else f"{self.temp:g}c"
+        return f"{self.process}_{temp}_r{self.spread}_{self.vdd:.1f}".replace(".", "v")
+
+
+def grid() -> list[Case]:
+    return [Case(process, temp, spread, vdd)
+            for process in PROCESSES for temp in TEMPS for spread in SPREAD for vdd in SUPPLIES]
+
+
+# extremes of current, headroom and G in the whole grid
+SHORT = (
+    Case("ss", 125.0, "low", 3.6),
+    Case("ff", 125.0, "low", 3.6),
+    Case("ss", 125.0, "low", 3.0),
+    Case("ff", 125.0, "low", 3.0),
+    Case("ss", -40.0, "high", 3.0),
+    Case("ff", -40.0, "high", 3.0),
+    Case("ss", 27.0, "nom", 3.0),
+    Case("ff", 27.0, "nom", 3.6),
+)
+
+
+# kit models
+
+def kit_folder() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+
+
+def model_header(process: str, spread: str, temp: float, vdd: float) -> str:
+    if spread not in SPREAD:
+        raise ThermalError(f"unknown resistor spread {spread!r}")
+    kit = kit_folder()
+    files = [kit / "continuous" / f"parameters_fet_{process}.spice",
+             kit / "continuous" / f"parameters_res_{spread}.spice",
+             kit / "continuous" / "parameters_cap_nom.spice"]
+    files += [kit / "continuous" / f"models_{group}.spice"
+              for group in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [kit / "corners" / f"{process}.spice",
+              kit / "corners" / process / "specialized_cells.spice",
+              kit / "rescap" / "res_typical__cap_typical.spice",
+              kit / "rescap" / "res_typical__cap_typical__lin.spice"]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise ThermalError("kit model files missing: " + ", ".join(missing))
+
+    lines = [f"* {process}, resistor {spread}, {temp:g} C, {vdd:g} V"]
+    lines += [f".param {name}={value}" for name, value in (
+        ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+        ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    lines += [f".include {path}" for path in files]
+    lines += [".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines)
+
+
+def segment_ohms(length: float, width: float = SEGMENT_WIDTH) -> float:
+    """One res_xhigh_po segment from the card's body and head equations."""
+    crowding = 0.0672 * max(0.69 - width, 0.0)
+    weff = width - 0.056 - crowding
+    body = SHEET_OHMS * (length - 0.0592) / weff
+    head = HEAD_OHM_UM / (weff + 1.41)
+    return body + 2 * head
+
+
+def card_ratio(temp: float) -> float:
+    """R(T) / R(25 C), the card's own form."""
+    delta = temp - CARD_TNOM
+    return 1 + TC1 * delta + TC2 * delta * delta
+
+
+# derived bias netlist
+
+@dataclass(frozen=True)
+class Chain:
+    indices: tuple[int, ...]
+    lengths: tuple[float, ...]
+
+    @property
+    def ohms(self) -> float:
+        return sum(segment_ohms(length) for length in self.lengths)
+
+
+def subcircuit(text: str, name: str) -> list[str]:
+    lines = [line.strip() for line in text.splitlines()]
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise ThermalError(f"expected one subcircuit {name}, found {len(starts)}")
+    for end in range(starts[0] + 1, len(lines)):
+        if lines[end].lower().startswith(".ends"):
+            return lines[starts[0]:end + 1]
+    raise ThermalError(f"subcircuit {name} has no .ends")
+
+
+def find_chain(lines: list[str]) -> Chain:
+    segments = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 5 and words[0][0] in "xX" and words[4] == SEGMENT:
+            lengths = [word[2:] for word in words[5:] if word.lower().startswith("l=")]
+            others = [word for word in words[5:] if not word.lower().startswith("l=")]
+            if len(lengths) != 1 or others:
+                raise ThermalError(f"unexpected resistor parameters: {line}")
+            try:
+                segments[index] = (words[1], words[2], words[3], float(lengths[0]))
+            except ValueError:
+                raise ThermalError(f"unreadable resistor length: {line}") from None
+
+    uses = {}
+    for line in lines[1:-1]:
+        if line and line[0] not in "*.":
+            for node in line.split()[1:]:
+                uses[node] = uses.get(node, 0) + 1
+
+    indices, lengths, node, seen = [], [], PTAT_TOP, set()
+    while node != PTAT_BOTTOM:
+        touching = [k for k, (a, b, _, _) in segments.items() if node in (a, b) and k not in seen]
+        if len(touching) != 1:
+            raise ThermalError(f"ptat chain breaks at node {node}: {len(touching)} segments")
+        if node != PTAT_TOP and uses.get(node, 0) != 2:
+            raise ThermalError(f"ptat chain node {node} is tapped elsewhere")
+        index = touching[0]
+        a, b, substrate, length = segments[index]
+        if substrate != PTAT_BOTTOM:
+            raise ThermalError(f"ptat segment with substrate on {substrate}: {lines[index]}")
+        seen.add(index)
+        indices.append(index)
+        lengths.append(length)
+        node = b if a == node else a
+    return Chain(tuple(indices), tuple(lengths))
+
+
+def plain_resistor(ohms_27: float) -> list[str]:
+    # ngspice drops tc1 and tc2 on the kit's expression resistor, and keeps them here
+    return [f"RPTAT {PTAT_TOP} {PTAT_BOTTOM} ptat_card r={ohms_27 / card_ratio(27.0):.6g}",
+            f".model ptat_card r tc1={TC1:.6g} tc2={TC2:.6g} tnom={CARD_TNOM:g}"]
+
+
+def derived_bias(spread: str, text: str | None = None) -> str:
+    lines = subcircuit(BIAS_NETLIST.read_text() if text is None else text, "bias")
+    chain = find_chain(lines)
+    ports = lines[0].split()[2:]
+    out = [f"* cells/bias.spice with its ptat segments as one plain resistor, resistor {spread}",
+           ".subckt bias_thermal " + " ".join(ports)]
+    for index, line in enumerate(lines[1:-1], start=1):
+        if index == chain.indices[0]:
+            out += plain_resistor(chain.ohms * SPREAD[spread])
+        elif index not in chain.indices:
+            out.append(line)
+    out.append(".ends bias_thermal")
+    return "\n".join(out) + "\n"
+
+
+def resistor_netlists(text: str | None = None) -> str:
+    lines = subcircuit(BIAS_NETLIST.read_text() if text is None else text, "bias")
+    chain = find_chain(lines)
+    out = [f".subckt ptat_kit {PTAT_TOP} {PTAT_BOTTOM}"]
+    out += [lines[index] for index in chain.indices]
+    out += [".ends ptat_kit", f".subckt ptat_plain {PTAT_TOP} {PTAT_BOTTOM}"]
+    out += plain_resistor(chain.ohms)
+    out.append(".ends ptat_plain")
+    return "\n".join(out) + "\n"
+
+
+# running ngspice
+
+def run_deck(text: str, folder: Path, timeout: float = TIMEOUT_S) -> str:
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in ("run.sp", "run.log"):
+        (folder / old).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=environment)
+    except FileNotFoundError:
+        raise ThermalError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise ThermalError(f"ngspice timed out after {timeout:g} s") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    check_log(log)
+    if done.returncode != 0:
+        raise ThermalError(f"ngspice exited with {done.returncode}")
+    return log
+
+
+def check_log(log: str) -> None:
+    problems = [line.strip() for line in log.splitlines() if PROBLEM.search(line)]
+    if problems:
+        raise ThermalError("ngspice: " + problems[0])
+
+
+def parse(log: str, names=FIGURES) -> dict[str, float]:
+    figures = {}
+    for line in log.splitlines():
+        head = re.match(r"\s*(\w+)\s*=", line)
+        if not head or head.group(1) not in names:
+            continue
+        name = head.group(1)
+        match = re.fullmatch(rf"\s*\w+\s*=\s*({NUMBER})\s*", line)
+        if not match:
+            raise ThermalError(f"garbled figure line: {line.strip()!r}")
+        if name in figures:
+            raise ThermalError(f"{name} printed twice")
+        figures[name] = float(match.group(1))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ThermalError("missing figures: " + ", ".join(missing))
+    return figures
+
+
+def case_deck(case: Case, bias_file: Path) -> str:
+    template = Template((BENCHES / "filter_op.sp").read_text())
+    return template.substitute(header=model_header(case.process, case.spread, case.temp, case.vdd),
+                               ota=OTA_NETLIST, bias=bias_file)
+
+
+def run_case(case: Case, folder: Path, timeout: float = TIMEOUT_S) -> dict[str, float]:
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    bias_file = folder / "bias_thermal.spice"
+    bias_file.write_text(derived_bias(case.spread))
+    return parse(run_deck(case_deck(case, bias_file), folder, timeout))
+
+
+def run_resistor(folder: Path, process: str = "tt", volts: float = 0.1,
+                 timeout: float = TIMEOUT_S) -> dict[str, float]:
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    netlists = folder / "ptat_resistors.spice"
+    netlists.write_text(resistor_netlists())
+    template = Template((BENCHES / "ptat_resistor.sp").read_text())
+    deck = template.substitute(header=model_header(process, "nom", 27.0, 3.3), resistors=netlists, volts=volts)
+    return parse(run_deck(deck, folder, timeout), RESISTOR_FIGURES)
+
+
+# judging
+
+@dataclass(frozen=True)
+class Result:
+    case: Case
+    figures: dict | None = None
+    error: str | None = None
+
+
+def failures(figures: dict[str, float]) -> list[str]:
+    missed = []
+    if figures["idd_ua"] > IDD_MAX_UA:
+        missed.append(f"idd {figures['idd_ua']:.1f} uA over {IDD_MAX_UA:g}")
+    for name in TAILS:
+        if figures[name] < TAIL_MIN_V:
+            missed.append(f"{name} {figures[name]:.3f} V under {TAIL_MIN_V:g}")
+    if not G_MIN_US <= figures["g_us"] <= G_MAX_US:
+        missed.append(f"g {figures['g_us']:.2f} uS outside {G_MIN_US:g} to {G_MAX_US:g}")
+    return missed
+
+
+def lowest_tail(figures: dict[str, float]) -> tuple[float, str]:
+    name = min(TAILS, key=lambda tail: figures[tail])
+    return figures[name], name
+
+
+@dataclass(frozen=True)
+class Worst:
+    idd: tuple[float, Case]
+    tail: tuple[float, Case, str]
+    g_low: tuple[float, Case]
+    g_high: tuple[float, Case]
+
+
+def worst(results: list[Result]) -> Worst:
+    read = [result for result in results if result.figures is not None]
+    if not read:
+        raise ThermalError("no case was read")
+    idd = max(read, key=lambda result: result.figures["idd_ua"])
+    tail = min(read, key=lambda result: lowest_tail(result.figures)[0])
+    g_low = min(read, key=lambda result: result.figures["g_us"])
+    g_high = max(read, key=lambda result: result.figures["g_us"])
+    tail_value, tail_name = lowest_tail(tail.figures)
+    return Worst((idd.figures["idd_ua"], idd.case),
+                 (tail_value, tail.case, tail_name),
+                 (g_low.figures["g_us"], g_low.case),
+                 (g_high.figures["g_us"], g_high.case))
+
+
+def case_line(result: Result) -> str:
+    if result.error is not None:
+        return f"{result.case.name:18s} ERROR {result.error}"
+    figures = result.figures
+    tail, name = lowest_tail(figures)
+    missed = failures(figures)
+    verdict = "FAIL " + "; ".join(missed) if missed else "PASS"
+    return (f"{result.case.name:18s} idd {figures['idd_ua']:6.1f} uA  tail {tail:.3f} V ({name})  "
+            f"g {figures['g_us']:5.2f} uS  {verdict}")
+
+
+def summary(results: list[Result]) -> tuple[list[str], bool]:
+    passed = bool(results) and all(result.error is None and not failures(result.figures) for result in results)
+    lines = []
+    if any(result.figures is not None for result in results):
+        found = worst(results)
+        lines += [f"worst current {found.idd[0]:.1f} uA at {found.idd[1].name} (at most {IDD_MAX_UA:g})",
+                  f"worst tail {found.tail[0]:.3f} V at {found.tail[1].name}, {found.tail[2]} "
+                  f"(at least {TAIL_MIN_V:g})",
+                  f"G from {found.g_low[0]:.2f} uS at {found.g_low[1].name} to {found.g_high[0]:.2f} uS at "
+                  f"{found.g_high[1].name} ({G_MIN_US:g} to {G_MAX_US:g})"]
+    lines.append("thermal PASS" if passed else "thermal FAIL")
+    return lines, passed
+
+
+def resistor_line(figures: dict[str, float]) -> tuple[str, bool]:
+    error = figures["plain_27_kohm"] / figures["kit_27_kohm"] - 1
+    good = abs(error) <= RESISTOR_TOLERANCE
+    for temp, key in ((-40.0, "plain_m40_kohm"), (125.0, "plain_125_kohm")):
+        ratio = figures[key] / figures["plain_27_kohm"]
+        good = good and abs(ratio / (card_ratio(temp) / card_ratio(27.0)) - 1) <= 1e-3
+    line = (f"ptat resistor: kit {figures['kit_27_kohm']:.2f} kOhm, plain {figures['plain_27_kohm']:.2f} kOhm "
+            f"({100 * error:+.2f} %) at 27 C, plain {figures['plain_m40_kohm']:.2f} kOhm at -40 C and "
+            f"{figures['plain_125_kohm']:.2f} kOhm at 125 C  {'PASS' if good else 'FAIL'}")
+    return line, good
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m precella.thermal")
+    parser.add_argument("--short", action="store_true", help=f"run the {len(SHORT)} extreme cases only")
+    parser.add_argument("--out", default="build/thermal", help="run folders")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT_S, help="seconds for each ngspice run")
+    options = parser.parse_args(argv)
+    out = Path(options.out)
+    start = time.monotonic()
+
+    try:
+        line, resistor_good = resistor_line(run_resistor(out / "ptat_resistor", timeout=options.timeout))
+    except ThermalError as error:
+        line, resistor_good = f"ptat resistor ERROR {error}", False
+    print(line, flush=True)
+
+    results = []
+    for case in SHORT if options.short else grid():
+        try:
+            result = Result(case, figures=run_case(case, out / case.name, options.timeout))
+        except ThermalError as error:
+            result = Result(case, error=str(error))
+        results.append(result)
+        print(case_line(result), flush=True)
+
+    lines, passed = summary(results)
+    passed = passed and resistor_good
+    lines[-1] = "thermal PASS" if passed else "thermal FAIL"
+    print(f"{len(results)} cases in {time.monotonic() - start:.0f} s")
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

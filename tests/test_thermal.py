@@ -1,0 +1,210 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+from precella import bias, thermal
+
+_spec = importlib.util.spec_from_file_location("ota_cells", Path(__file__).resolve().parents[1] / "cells/ota_cells.py")
+ota_cells = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ota_cells)
+
+CASE = thermal.Case("ss", 125.0, "low", 3.0)
+OTHER = thermal.Case("ff", -40.0, "high", 3.6)
+
+
+def figures(**changes):
+    values = dict(idd_ua=200.0, ib_ua=2.0, vcm_v=1.5, gm_side_us=18.0, g_us=9.0)
+    values.update({name: 0.35 for name in thermal.TAILS})
+    values.update(changes)
+    return values
+
+
+def printed(values):
+    return "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
+
+
+def verdict(values):
+    lines, passed = thermal.summary([thermal.Result(CASE, thermal.parse(printed(values)))])
+    return passed, lines[-1]
+
+
+# the plain resistor
+
+def test_plain_resistor_matches_the_kit_segments(tmp_path):
+    read = thermal.run_resistor(tmp_path)
+    assert abs(read["plain_27_kohm"] / read["kit_27_kohm"] - 1) <= 0.01
+
+    # card: 1 + tc1 (T - 25) + tc2 (T - 25)^2, so +17.8 % at -40 C and -21.6 % at 125 C against 27 C
+    for temp, key in ((-40, "plain_m40_kohm"), (125, "plain_125_kohm")):
+        ratio = read[key] / read["plain_27_kohm"]
+        delta, room = temp - 25, 2
+        expected = (1 - 2.47e-3 * delta + 2.7e-6 * delta ** 2) / (1 - 2.47e-3 * room + 2.7e-6 * room ** 2)
+        assert ratio == pytest.approx(expected, rel=1e-4), temp
+        assert ratio == pytest.approx(bias.resistance_ratio(temp), abs=5e-4), temp
+
+
+def test_segment_value_by_hand():
+    # 2000 * (5 - 0.0592) / (0.294 - 0.0228) + 2 * 188.2 / (0.2712 + 1.41) = 36667 ohm
+    assert thermal.segment_ohms(5) == pytest.approx(36667, rel=1e-3)
+
+
+def test_derived_bias_carries_the_card_coefficients():
+    nominal = thermal.derived_bias("nom")
+    assert ".subckt bias_thermal ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 vcm vdd vss" in nominal
+    assert "res_xhigh_po_0p35 l=5" not in nominal
+    assert nominal.count("res_xhigh_po_0p35 l=30") == 16
+    assert ".model ptat_card r tc1=-0.00247 tc2=2.7e-06 tnom=25" in nominal
+
+    def ohms(text):
+        return float(re.search(r"^RPTAT vr vss ptat_card r=(\S+)$", text, re.M).group(1))
+
+    at_room = ohms(nominal) * thermal.card_ratio(27)
+    assert at_room == pytest.approx(4 * thermal.segment_ohms(5), rel=1e-5)
+    assert ohms(thermal.derived_bias("low")) == pytest.approx(0.85 * ohms(nominal), rel=1e-5)
+    assert ohms(thermal.derived_bias("high")) == pytest.approx(1.15 * ohms(nominal), rel=1e-5)
+
+
+def test_broken_ptat_chain_is_refused():
+    text = thermal.BIAS_NETLIST.read_text()
+    with pytest.raises(thermal.ThermalError, match="breaks at node r2"):
+        thermal.derived_bias("nom", re.sub(r"^XR3 .*$", "", text, flags=re.M))
+    with pytest.raises(thermal.ThermalError, match="tapped elsewhere"):
+        thermal.derived_bias("nom", text.replace(".ends bias", "XTAP r2 vn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n"
+                                                               ".ends bias"))
+    with pytest.raises(thermal.ThermalError, match="one subcircuit bias"):
+        thermal.derived_bias("nom", text.replace(".subckt bias ", ".subckt other "))
+    with pytest.raises(thermal.ThermalError, match="spread"):
+        thermal.model_header("ss", "typical", 27, 3.3)
+
+
+# limits
+
+@pytest.mark.parametrize("name, value, passes", [
+    ("idd_ua", 300.1, False), ("idd_ua", 299.9, True),
+    ("tail_g2c_v", 0.249, False), ("tail_g2c_v", 0.251, True),
+    ("tail_gin_1v5_v", 0.249, False), ("tail_gin_1v5_v", 0.251, True),
+    ("g_us", 6.99, False), ("g_us", 7.01, True),
+    ("g_us", 11.91, False), ("g_us", 11.89, True),
+])
+def test_limits(name, value, passes):
+    passed, last = verdict(figures(**{name: value}))
+    assert passed is passes
+    assert last == ("thermal PASS" if passes else "thermal FAIL")
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_worst_values_name_their_case(flip):
+    first = thermal.Result(CASE, figures(idd_ua=260.0, g_us=7.5, tail_gs_v=0.31))
+    second = thermal.Result(OTHER, figures(idd_ua=250.0, g_us=11.0, tail_gin_1v5_v=0.27))
+    results = [second, first] if flip else [first, second]
+    found = thermal.worst(results)
+    assert found.idd == (260.0, CASE)
+    assert found.tail == (0.27, OTHER, "tail_gin_1v5_v")
+    assert found.g_low == (7.5, CASE)
+    assert found.g_high == (11.0, OTHER)
+    lines, passed = thermal.summary(results)
+    assert passed
+    assert lines[0].startswith(f"worst current 260.0 uA at {CASE.name}")
+    assert lines[1].startswith(f"worst tail 0.270 V at {OTHER.name}, tail_gin_1v5_v")
+
+
+# unreadable runs
+
+def test_missing_figure_fails():
+    values = figures()
+    del values["g_us"]
+    with pytest.raises(thermal.ThermalError, match="missing figures: g_us"):
+        thermal.parse(printed(values))
+
+
+@pytest.mark.parametrize("line", ["g_us = nan", "idd_ua = 12.3.4", "tail_gl_v = 0.35 V", "ib_ua ="])
+def test_garbled_line_fails(line):
+    values = figures()
+    name = line.split()[0]
+    del values[name]
+    with pytest.raises(thermal.ThermalError, match="garbled"):
+        thermal.parse(printed(values) + "\n" + line)
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(thermal.ThermalError, match="twice"):
+        thermal.parse(printed(figures()) + "\ng_us = 9.0")
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "broken deck\nv1 a 0 1\nx1 a b nosuch\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    with pytest.raises(thermal.ThermalError, match="ngspice"):
+        thermal.run_deck(deck, tmp_path)
+    with pytest.raises(thermal.ThermalError, match="checkvalid"):
+        thermal.check_log("idd_ua = 1.0\nWarning from checkvalid: vector xgl.tail is not available")
+
+
+def test_time_out_fails(tmp_path):
+    deck = "slow deck\nv1 a 0 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n.control\ntran 1n 1\n.endc\n.end\n"
+    with pytest.raises(thermal.ThermalError, match="timed out"):
+        thermal.run_deck(deck, tmp_path, timeout=1)
+
+
+def test_error_case_fails_the_verdict():
+    good = thermal.Result(CASE, figures())
+    bad = thermal.Result(OTHER, error="ngspice exited with 1")
+    assert thermal.summary([good, bad])[0][-1] == "thermal FAIL"
+    assert thermal.summary([bad])[0] == ["thermal FAIL"]
+    assert thermal.summary([])[0] == ["thermal FAIL"]
+
+
+def test_wrong_kit_fails_the_command(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK", "nokit")
+    assert thermal.main(["--short", "--out", str(tmp_path)]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "thermal FAIL"
+    assert sum("kit model files missing" in line for line in out) == 1 + len(thermal.SHORT)
+
+
+def test_short_form_is_inside_the_grid():
+    assert len(thermal.SHORT) <= 8
+    assert len(set(thermal.SHORT)) == len(thermal.SHORT)
+    assert set(thermal.SHORT) <= set(thermal.grid())
+    assert len(thermal.grid()) == 36
+
+
+# hand calculations
+
+def test_case_against_hand_calculation(tmp_path, monkeypatch):
+    # relative run folders, as the command's default is
+    monkeypatch.chdir(tmp_path)
+    room = thermal.run_case(thermal.Case("ss", 27.0, "nom", 3.0), Path("room"))
+    hot = thermal.run_case(thermal.Case("ss", 125.0, "nom", 3.0), Path("hot"))
+
+    # each OTA draws 8 bias currents (4 tail, 2 cmfb, 1 cascode gate, its own diode), the core two branches of
+    # core_p / out_p of one, and the divider 3.0 V over 16 segments of l=30
+    divider_ua = 3.0 / (16 * thermal.segment_ohms(30)) * 1e6
+    core = 2 * ota_cells.BIAS["core_p"] / ota_cells.BIAS["out_p"]
+    hand_ua = (11 * 8 + core) * room["ib_ua"] + divider_ua
+    assert room["idd_ua"] == pytest.approx(hand_ua, rel=0.05)
+
+    # T / R(T) from 27 to 125 C is 1.692 with the card's coefficients, against 1.33 with a flat resistor
+    assert hot["ib_ua"] / room["ib_ua"] == pytest.approx(bias.current_scale(125, silicon=True), rel=0.1)
+
+    # G is half the gm of one side of the pair
+    assert room["g_us"] == pytest.approx(room["gm_side_us"] / 2, rel=0.02)
+
+
+@pytest.mark.parametrize("key, value, passes", [
+    ("plain_27_kohm", 148.14, False), ("plain_27_kohm", 147.99, True),
+    ("plain_27_kohm", 145.19, False), ("plain_27_kohm", 145.34, True),
+    ("plain_125_kohm", 115.2, False), ("plain_m40_kohm", 170.0, False),
+])
+def test_resistor_line(key, value, passes):
+    # kit 146.67 kOhm at 27 C, so 1 % is 145.20 to 148.14; the card gives 172.74 and 114.97 kOhm at -40 and 125 C
+    read = dict(kit_27_kohm=146.67, plain_27_kohm=146.67, kit_m40_kohm=146.64, plain_m40_kohm=172.74,
+                kit_125_kohm=146.51, plain_125_kohm=114.97)
+    read[key] = value
+    if key == "plain_27_kohm":
+        read["plain_m40_kohm"] = value * 172.74 / 146.67
+        read["plain_125_kohm"] = value * 114.97 / 146.67
+    line, good = thermal.resistor_line(read)
+    assert good is passes
+    assert line.endswith("PASS" if passes else "FAIL")
