@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 
 TOOLS := magic netgen ngspice klayout signoff
 
-.PHONY: aaf1m primitives test tools venv unit signoff pending checks thermal crossings clean
+.PHONY: aaf1m primitives test tools venv unit signoff pending checks thermal settle crossings clean
 
 aaf1m: primitives
 
@@ -40,9 +40,13 @@ checks: primitives
 thermal: venv
 	$(VENV_PYTHON) -m precella.thermal --short
 
-# runs outside CI: the thermal bench's whole grid
+settle: venv
+	$(VENV_PYTHON) -m precella.settle --short
+
+# runs outside CI: the thermal bench's whole grid and the settle check at every corner
 crossings: venv
 	$(VENV_PYTHON) -m precella.thermal
+	$(VENV_PYTHON) -m precella.settle
 
 signoff: primitives
 	signoff run signoff/primitives.toml
@@ -58,6 +62,7 @@ test: tools
 	@start=$$(date +%s); $(MAKE) --no-print-directory aaf1m PYTHON=$(VENV_PYTHON); echo "time: layout build $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory checks PYTHON=$(VENV_PYTHON); echo "time: own layout checks $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory thermal; echo "time: thermal bench $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory settle; echo "time: settle check $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/primitives.toml; echo "time: signoff primitives $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/ota.toml; echo "time: signoff ota $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/aaf1m.toml; echo "time: signoff aaf1m $$(( $$(date +%s) - start )) s"

@@ -11,7 +11,7 @@ R = "sky130_fd_pr__res_xhigh_po_0p35"
 
 # OTA sizes in um; the bias current is 1.4 uA a tail finger at tt
 OTA = dict(pair_w=2.25, pair_l=12, tail_w=8, tail_l=4, cm_w=1.5, cm_l=8,
-           load_w=4, load_l=4, cas_w=4, cas_l=2, bias_p_w=1, bias_p_l=10)
+           load_w=2, load_l=2, cas_w=4, cas_l=2, bias_p_w=1, bias_p_l=10)
 
 # bias sizes in um; the core mirror has core_p fingers a side and each output out_p
 BIAS = dict(core_w=10, core_l=1, core_n=4, ratio=8, mirror_w=2, mirror_l=4, core_p=9, out_p=19, outputs=11,

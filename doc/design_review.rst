@@ -33,7 +33,7 @@ Each row names the test or run that covers it. Where that cover is not built yet
      - With the passives typical at all five transistor corners, f-3dB stays between 0.90 and 0.99 MHz, and a filter with C3 halved reads 1.26 to 1.37 MHz and 41 to 45 dB at 3 MHz, inside both rows.
      - serious
      - The passive corners rc_slow and rc_fast at 27 C. The first review put the intact f-3dB at rc_fast near 1.13 MHz and C3 halved near 1.55 MHz. With the MiM spread of L3 the intact figure is near 1.19 MHz, and halving C3 raises it 1.38 times. A spec entry that still misses is listed, and the design is not moved to catch it.
-     - Not built yet: fault entries for lvs, spec f3db and spec atten_3mhz at rc_fast, and the ladder comparison.
+     - The faults c3_halved_f3db, c3_halved_atten and c3_halved_ladder of signoff/aaf1m.toml, caught at rc_fast and at tt on the schematic. Not built yet: the lvs fault, which needs the layout.
    * - R5
      - The kit's DRC has no rule for an mcon or via over a gate, so a router via stack moved onto a 20 um gate is clean.
      - serious
@@ -48,12 +48,12 @@ Each row names the test or run that covers it. Where that cover is not built yet
      - Magic extracts wiring capacitance only. With the first plan's input devices (cgg near 280 fF) each node gained 28 % of C1, f-3dB fell from 0.91 to 0.84 MHz, and a scipy ladder built from extracted capacitances alone was off by up to 6.6 dB below 3 MHz, more than C1 doubled shows.
      - serious
      - G and the OTA's port capacitances come from an OTA bench, and the predistortion and the scipy model count them, with a grounded parasitic at half its value in a floating element. The predistortion also counts each MiM unit's bottom plate (L4). The differential halves of every net are routed side by side, so they see the same wiring capacitance.
-     - Unit tests in tests/test_sizing.py of the ladder comparison, which fails with C1 doubled and with C1 and C3 swapped. Not built yet: the OTA bench and the filter's response.
+     - Unit tests in tests/test_sizing.py of the ladder comparison, which fails with C1 doubled and with C1 and C3 swapped, the OTA bench of G and port capacitances (signoff/ota.toml), the predistortion of precella.sizing, and the rows ladder_db and ladder_deg of signoff/aaf1m.toml, which the halved C3 fails. Not built yet: the runs on the extracted filter.
    * - R8
      - Every ladder capacitor is floating, so node 1 drives three CMFB loops into a few tens of fF and crosses near 80 MHz, above the load-mirror poles. A single OTA loaded with C1 crosses at 1.6 MHz with about 90 degrees.
      - serious
      - The CMFB is designed for tens of fF and three loops in parallel. Common-mode stability is measured on the assembled, extracted filter, with a step at every node and the loop broken at node 1 while the others stay closed.
-     - Not built yet: the cmfb bench on the extracted filter, and the settle check of C2.
+     - The settle check's common-mode steps at every node (precella/settle.py), on the schematic; it found the first load's common-mode oscillation, which the OTA's W 2, L 2 load removed (doc/ota.rst). Not built yet: the cmfb bench and the runs on the extracted filter.
    * - R9
      - The first plan asked 70 nV/sqrt(Hz) for each OTA, below the 73 nV/sqrt(Hz) of the input pair alone, while the ladder's noise gain (about 3.2 MHz equivalent) lets the 300 uVrms row allow about 168 nV/sqrt(Hz).
      - serious
@@ -68,17 +68,17 @@ Each row names the test or run that covers it. Where that cover is not built yet
      - Gin and Gs cannot share one pair on a differential input, so single-pair cells need eleven OTAs against the request's ten.
      - minor
      - Recorded as a deviation, and the power and noise budgets count eleven.
-     - Not built yet: a unit test of the filter schematic's instance count.
+     - Unit tests in tests/test_aaf1m.py of the schematic's eleven OTAs, one bias block and one bias current for each OTA.
    * - C1
      - The plan gave no input common-mode range. Benches that bias the input at VCM never run Gin at the front end's VDD/2, which is 1.5 V at 3.0 V, and there a W/L 3/4 Gin keeps only 0.24 V across its tail at ss and 125 C when the resistor is also 15 % low.
      - minor
      - The input common mode is VDD/2 of the supply (1.5 to 1.8 V). The ac, noise, hd3, op, mc and psrr benches drive the input there and not at VCM. Gin keeps 0.25 V across its tail with its gates at 1.5 V at ss and 125 C with the resistor 15 % low, with its pair sized as L1 and F4 require.
-     - Not built yet: the benches' input at VDD/2, and a headroom case of the thermal bench with Gin's gates at 1.5 V.
+     - The filter's benches drive the input at VDD/2, and the OTA's row ota_tail_gin and the thermal bench hold Gin's tail with its gates at 1.5 V.
    * - C2
      - A common-mode oscillation of the parallel CMFB loops at node 1 or x2 (at ff_cold, say), or a bias core left in its zero-current state, passes every binding row. The ac, noise and op benches linearise about or solve for an operating point, HD3 is read differentially, where a symmetric common-mode swing cancels, and pm_deg is a stretch row.
      - serious
      - A gating check on the extracted filter at every corner ramps the supply and then steps the common mode of each node in turn. It fails unless the supply current and every node's common mode settle to their operating values. F1 sets its ramps and leakage load.
-     - Not built yet: the settle check, with tests of a trace that settles just outside its tolerance, a trace that rings and a missing trace, and the start-up fault of F1.
+     - The settle check and its tests in tests/test_settle.py (a trace just outside the tolerance, a ringing trace, a missing trace), and the fault startup_removed of signoff/aaf1m.toml, on the schematic. Not built yet: the run on the extracted filter.
    * - C3
      - The current follows 1/R, and R has a process spread of plus or minus 15 %. With R 15 % low, 170 uA typical becomes 338 uA at 125 C (170 times 1.69, divided by 0.85). No planned run sees it, because rc_fast is at 27 C (about 200 uA), the hot corners have a flat resistor (about 226 uA) and the thermal bench used the nominal resistor (287 uA).
      - blocking
@@ -109,7 +109,7 @@ The fixes for C1 to C3 change the plan, so they were reviewed on their own again
      - A weak-inversion beta multiplier with no start-up circuit starts in ngspice from both a fast and a slow supply ramp at every corner tried, so the C2 ramp passes a core that has lost its start-up circuit. With a small leakage on its gate node the same core stays off at the slow cold corner.
      - serious
      - The settle check ramps the supply in 1 us and in 10 ms, with a stated leakage load of about 1 nA on the core's gate nodes, states its step size, tolerance and time window, and takes the expected values from the op bench's limits. A planted fault disconnects the start-up circuit and must fail it.
-     - Not built yet: the settle check and its start-up fault.
+     - The settle check with its ramps of 1 us and 10 ms and 1 nA on the core's gate nodes, the bias block's start-up bench, and the fault startup_removed, which fails both. Not built yet: the runs on the extracted filter.
    * - F2
      - C1's headroom condition (0.25 V across Gin's tail with its gates at 1.5 V at ss and 125 C with the resistor 15 % low) exists only in silicon. The signed-off hot corners have a flat resistor and leave a W/L 3/4 pair above the floor, while the model card's coefficient and the resistor 15 % low take it below.
      - serious

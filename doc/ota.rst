@@ -33,7 +33,7 @@ An nmos input pair with its body on its common source drives the two outputs, ea
      - 0.65 uA each
      - sensing pairs: C on outp and vcm, D on outn and vcm
    * - PM, PP, PN
-     - 4/4
+     - 2/2
      - 1, 2, 2
      - 1.29 and 2.6 uA
      - common-mode diode and the two load sources
@@ -60,11 +60,13 @@ With VCM at VDD/2, the OTAs inside the filter and Gin, whose inputs sit at the f
 Choices
 -------
 
-The input pair is 12 um long. At L 8 (W 1.5) G ro read 314 at ss_hot against the 300 of the accuracy budget. At L 12 with W 2.25 the width-to-length ratio and G stay the same, and G ro reads 413 at ss_hot and 351 at rc_slow, the least over the seven corners. The differential input capacitance rises from 54 to 120 fF, and the predistortion counts it.
+The input pair is 12 um long. At L 8 (W 1.5) G ro read 314 at ss_hot against the 300 of the accuracy budget. At L 12 with W 2.25 the width-to-length ratio and G stay the same, and G ro reads 405 at ss_hot and 343 at rc_slow, the least over the seven corners. The differential input capacitance rises from 54 to 120 fF, and the predistortion counts it.
 
 The pair's body is tied to its common source in an isolated p-well in deep n-well, the cell pair_n_iso of the primitive sweep, rather than left on the substrate. With the body on vss the tail reads 0.303 V at ss_hot and 0.282 V with the gates at 1.5 V at fs_hot, in ngspice with a flat resistor. Silicon at 125 C gives 1.69 times the current instead of 1.33, and with the resistor 15 % low 1.99 times, which the review's single-device decks put about 0.06 V lower, under the 0.25 V floor. With the body tie the same rows read 0.416 and 0.387 V (0.427 and 0.397 V with the final bias ratio). The cost is the deep-n-well ring around each pair and the junction of the p-well to the deep n-well on the tail node, which the extracted netlist holds only as linear capacitance (signoff/pending, miss:dnw-junction-capacitance). The tail node carries the common mode only, so that capacitance does not enter G.
 
-The load is cascoded because the output resistance of each node must be at least 600/gm for G ro of 300, which the cascode gives with a wide margin (the cascode_mirror_p_rout row of the primitives reads 1.4 to 7.9 GOhm). The cascode gate PB is a narrow pmos diode (W 1, L 10), which leaves the load sources 0.47 V (ff_cold) to 0.74 V (ss_hot) of drain-source voltage. At L 4 the same diode left 0.22 V at ff_cold.
+The load is cascoded because the output resistance of each node must be at least 600/gm for G ro of 300, which the cascode gives with a wide margin (the cascode_mirror_p_rout row of the primitives reads 1.4 to 7.9 GOhm). The cascode gate PB is a narrow pmos diode (W 1, L 10), which left the load sources 0.47 V (ff_cold) to 0.74 V (ss_hot) of drain-source voltage in the op runs of the design at the first bias ratio, where at L 4 the same diode left 0.22 V at ff_cold.
+
+The load sources and the common-mode diode are W 2, L 2. With W 4, L 4 (the same width-to-length ratio) the settle check (doc/settle.rst) found the assembled filter's common mode oscillating at 11 to 18 MHz at every corner, from an operating point that was itself unstable. The diode's node carries the gates of all five devices, and its pole near 11 MHz sat under the crossover of the common-mode loop, where three loops in parallel drive node 1. Halving W and L cuts that node's capacitance by four and moves the pole four times higher. The common-mode steps of the settle check then settle within 0.1 us at every corner of its short form, and G, the currents and the headroom are unchanged. The smaller load raises its flicker noise (240 against 167 nV/sqrt(Hz) at 1 kHz) and lowers G ro by about 2 %.
 
 Results on the schematic
 ------------------------
@@ -77,7 +79,7 @@ G moves by minus 12 % at ss_hot and plus 12 % at ff_cold against tt. The PTAT cu
 
 The limits are derived as follows. The capacitance rows take a third of C1 (0.98 pF) for the parasitics of node 1, which carries two OTA inputs and three outputs: 134 fF for an input with 20 fF for an output. The current rows take the 300 uA row less 20 uA for the bias block over eleven OTAs (25.4 uA), and the plan's 11.8 uA at tt. bias_ib spans 1.293 uA times 233/300 and 398/300 K, with the resistor 15 % high and low. bias_vcm gives VCM the 27 mV that the divider's ratio row of the primitives derives from the tail headroom margin.
 
-By hand, each input device of 108 um2 has 214 fF from gate to source in saturation (Cox of 2.977 fF/um2, two thirds of the area), so the differential input capacitance is about 107 fF, against 119.6 fF that ota_cin reads at tt, with the overlap and the dummies' edges making up the rest. At the operating point of tt, each input finger carries 0.642 uA with a gm of 4.392 uS and a gds of 6.08 nS (ngspice's device values, printed by an op run of the schematic with the outputs held at VDD/2). Half the pair's gm of 17.57 uS is 8.78 uS, against the 8.80 uS that ota_g reads, and gm over gds is 722, against the 680 of ota_g_ro, which also holds the load's finite output resistance. The pair's thermal noise alone is 2 x 4kT (2/3) / gm, which is 35 nV/sqrt(Hz). The simulated white density is 63 nV/sqrt(Hz) at 1 MHz, and the load sources make up the difference. Flicker noise brings the density to 167 nV/sqrt(Hz) at 1 kHz, and the equivalent density over 1 kHz to 1 MHz is 64.3 nV/sqrt(Hz), half the budget.
+By hand, each input device of 108 um2 has 214 fF from gate to source in saturation (Cox of 2.977 fF/um2, two thirds of the area), so the differential input capacitance is about 107 fF, against 119.6 fF that ota_cin reads at tt, with the overlap and the dummies' edges making up the rest. At the operating point of tt, each input finger carries 0.642 uA with a gm of 4.392 uS and a gds of 6.08 nS (ngspice's device values, printed by an op run of the schematic with the outputs held at VDD/2). Half the pair's gm of 17.57 uS is 8.78 uS, against the 8.80 uS that ota_g reads, and gm over gds is 722, against the 668 of ota_g_ro, which also holds the load's finite output resistance. The pair's thermal noise alone is 2 x 4kT (2/3) / gm, which is 35 nV/sqrt(Hz). The simulated white density is 63 nV/sqrt(Hz) at 1 MHz, and the load sources make up the difference. Flicker noise brings the density to 240 nV/sqrt(Hz) at 1 kHz, and the equivalent density over 1 kHz to 1 MHz is 66.1 nV/sqrt(Hz), about half the budget.
 
 Crossings
 ---------
@@ -96,27 +98,27 @@ The OTA's three benches were run once, with ``signoff sim --schematic`` on a scr
      - noise (nV/sqrt(Hz))
    * - ss, -40 C, 3.0 V
      - 9.27
-     - 337
-     - 0.404
+     - 330
+     - 0.405
      - 7.84
-     - 54.4
+     - 55.7
    * - ff, 125 C, 3.0 V
      - 8.01
-     - 409
+     - 402
      - 0.476
      - 13.37
-     - 79.1
+     - 81.8
    * - ss, 27 C, 3.0 V, res and cap low
      - 9.28
-     - 408
-     - 0.394
+     - 397
+     - 0.395
      - 11.68
-     - 62.7
+     - 64.7
    * - ff, 27 C, 3.6 V, res and cap high
      - 8.43
-     - 687
+     - 675
      - 0.778
      - 9.30
-     - 65.7
+     - 67.2
 
 Every row holds at the crossings. The temperature moves G by about minus 9 % at 125 C and plus 5 % at minus 40 C, and the process by about 1 %.

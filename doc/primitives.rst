@@ -283,7 +283,7 @@ A ring of dummy units with both plates on vss surrounds each capacitor. Its plat
 
 Each half's bottom plate to the substrate is reported in the description (``figures``, NAME.a.bottom_ff and NAME.b.bottom_ff) from the Magic technology file's met3 values, 12.37 aF/um2 and 40.99 aF/um of edge. A 4 um square plate gives 0.93 fF by this rule, the figure of the plan. The predistortion counts it at half its value on each node of the floating capacitor.
 
-The sweep holds mim_1 (one unit a half) and mim_c3 (C3's 32 units a half). Each has a testbench, benches/CELL_cap.sp, that drives the two plate nets at VDD/2 at 100 kHz on the extracted netlist, once with n at ac ground and once with both nets driven. The first copy gives the capacitance between the nets, and the second the capacitance of each net to vss.
+The sweep holds mim_1 (one unit a half) and mim_c3 (C3's 32 units a half of the unit that the sizing module picks from the ladder values before predistortion). The filter's predistorted C3 is 34 units a half of 4.065 by 5.01 um (doc/aaf1m.rst), an array of the same generator and rules that the sweep has not built. Each has a testbench, benches/CELL_cap.sp, that drives the two plate nets at VDD/2 at 100 kHz on the extracted netlist, once with n at ac ground and once with both nets driven. The first copy gives the capacitance between the nets, and the second the capacitance of each net to vss.
 
 The capacitance row takes the kit model's value at the cap corners, 2.0 fF/um2 times (w + dw) (l + dw) with ca from 1.78 to 2.23 fF/um2 and dw from 0.055 to 0.245 um, so a unit holds 42.35 to 57.28 fF (49.46 fF typical). The upper limit adds 5 % for the wiring between the plates, a judgement that covers the 2.5 to 2.7 % that the extraction shows. mim_1 must lie between 0.0847 and 0.1203 pF and mim_c3 between 2.710 and 3.849 pF. By hand, mim_c3's 64 units hold 3.1653 pF at the nominal model, and the signoff run reads 3.2517 pF at tt, which is the model's value and 86.4 fF of wiring. The rows of each net's capacitance to vss hold it above the bottom plate that the array reports for the half whose bottom plate is on that net (1.20 fF for mim_1, 27.0 fF for mim_c3), so that a plate that lost its substrate or its net fails. The extracted values also hold the buses and landings, 8.9 fF for mim_1 and 44.9 fF for mim_c3 at tt, and these rows set no upper limit.
 

@@ -99,7 +99,7 @@ Running
     python -m precella.thermal            # the whole grid
     python -m precella.thermal --short    # the 8 cases above
 
-The command first checks the plain resistor against the kit's four segments at tt and 27 C, and fails if they differ by more than 1 %. It then prints one line for each case and ends with ``thermal PASS`` or ``thermal FAIL``. It exits non-zero when a limit is missed, when ngspice reports an error or exits non-zero, when a figure is missing, printed twice or unreadable (nan included), when the kit's model files are missing, and when a run takes longer than 120 s (``--timeout``). The whole grid took 88 s in its last run and the short form 14 s, each on one core of this machine.
+The command first checks the plain resistor against the kit's four segments at tt and 27 C, and fails if they differ by more than 1 %. It then prints one line for each case and ends with ``thermal PASS`` or ``thermal FAIL``. It exits non-zero when a limit is missed, when ngspice reports an error or exits non-zero, when a figure is missing, printed twice or unreadable (nan included), when the kit's model files are missing, and when a run takes longer than 120 s (``--timeout``). The whole grid took 88 and 92 s in its last two runs and the short form 14 s, each on one core of this machine.
 
 The unit tests hold the plain resistor to the kit at 27 C and to the card's form at minus 40 and 125 C in one ngspice run, and hold the total current of ss_27c_rnom_3v0 to a hand count of eight bias currents for each OTA, two branches of 9/19 of one for the core and the divider's current, within 5 %. The rise of the bias current from 27 to 125 C is held to T/R(T) (1.692) within 10 %, and G to half the summed gm of one side of the pair within 2 %.
 

@@ -6,7 +6,7 @@ from . import capacitors, primitives, resistors, sizing
 from .blocks import ota5t
 from .draw import new_layout
 
-# the common MiM unit of aaf1m's capacitors
+# the common MiM unit of aaf1m's capacitors before predistortion, which the sweep signs off
 MIM = sizing.mim_unit(sizing.aaf1m_values())
 
 # the signed-off sweep of devices and primitives

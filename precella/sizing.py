@@ -194,6 +194,7 @@ class Ladder:
     extra: dict[int, float] = field(default_factory=dict)
     conductance: dict[int, float] = field(default_factory=dict)
     transconductance: dict[tuple[int, int], float] = field(default_factory=dict)
+    delay: float = 0.0
 
     def __post_init__(self):
         if not self.capacitance:
@@ -208,6 +209,8 @@ class Ladder:
                     raise ValueError(f"{name} on node {node}, which the ladder does not have")
                 if not math.isfinite(value) or value < 0:
                     raise ValueError(f"{name} of node {node} must not be negative, got {value!r}")
+        if not math.isfinite(self.delay) or self.delay < 0:
+            raise ValueError(f"delay must not be negative, got {self.delay!r}")
         for pair, value in self.transconductance.items():
             if pair not in self.couplings():
                 raise ValueError(f"no OTA drives node {pair[0]} from node {pair[1]}")
@@ -230,35 +233,44 @@ class Ladder:
     def gm(self, driven: int, read: int) -> float:
         return self.transconductance.get((driven, read), self.g)
 
-    def matrices(self) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    def matrices(self, factor: complex = 1.0) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+        """State-space A, B and C, with every transconductance times factor."""
         n = self.order
-        a = np.zeros((n, n))
-        b = np.zeros((n, 1))
+        a = np.zeros((n, n), dtype=complex)
+        b = np.zeros((n, 1), dtype=complex)
         c = np.zeros((1, n))
         for k in range(1, n + 1):
             total = self.capacitance[k - 1] + self.extra.get(k, 0.0)
             row = k - 1
             a[row, row] -= self.conductance.get(k, 0.0) / total
             if k > 1:
-                a[row, row - 1] += self.gm(k, k - 1) / total
+                a[row, row - 1] += factor * self.gm(k, k - 1) / total
             if k < n:
-                a[row, row + 1] -= self.gm(k, k + 1) / total
-        a[0, 0] -= self.gm(1, 1) / (self.capacitance[0] + self.extra.get(1, 0.0))
-        a[n - 1, n - 1] -= self.gm(n, n) / (self.capacitance[n - 1] + self.extra.get(n, 0.0))
-        b[0, 0] = self.gm(1, 0) / (self.capacitance[0] + self.extra.get(1, 0.0))
+                a[row, row + 1] -= factor * self.gm(k, k + 1) / total
+        a[0, 0] -= factor * self.gm(1, 1) / (self.capacitance[0] + self.extra.get(1, 0.0))
+        a[n - 1, n - 1] -= factor * self.gm(n, n) / (self.capacitance[n - 1] + self.extra.get(n, 0.0))
+        b[0, 0] = factor * self.gm(1, 0) / (self.capacitance[0] + self.extra.get(1, 0.0))
         c[0, n - 1] = 1.0
+        if not self.delay:
+            return a.real, b.real, c
         return a, b, c
 
     def response(self, frequencies) -> np.ndarray:
-        """C (j omega - A)^-1 B, solved at each frequency without going through a polynomial."""
+        """C (j omega - A)^-1 B, solved at each frequency without going through a polynomial.
+
+        With a delay, every transconductance is G (1 - j omega delay), the
+        lag that the drain's share of a long channel's charge gives.
+        """
         frequencies = np.asarray(frequencies, dtype=float)
         if frequencies.ndim != 1 or not len(frequencies) or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
             raise ValueError("frequencies must be positive numbers")
-        a, b, c = self.matrices()
         identity = np.eye(self.order)
-        from scipy import linalg
-
-        return np.array([(c @ linalg.solve(2j * np.pi * f * identity - a, b))[0, 0] for f in frequencies])
+        values = []
+        for f in frequencies:
+            s = 2j * np.pi * f
+            a, b, c = self.matrices(1 - s * self.delay)
+            values.append((c @ np.linalg.solve(s * identity - a, b))[0, 0])
+        return np.array(values)
 
     def gain_db(self, frequencies) -> np.ndarray:
         return 20 * np.log10(np.abs(self.response(frequencies)))
@@ -635,5 +647,119 @@ def mim_unit(values: dict[str, float], sides=MIM_SIDES, aspect: float = MIM_ASPE
     return MimUnit(a, b, capacitance, counts, errors)
 
 
+# predistortion of aaf1m's capacitors
+
+# the OTA's figures at tt on the schematic, from signoff run signoff/ota.toml (doc/ota.rst)
+OTA_TT = {"g": 8.80e-6, "g_ro": 668.0, "cin": 119.6e-15, "cout": 12.05e-15, "delay": 4.7e-9}
+
+# the load on each output in every bench, an ADC driver's gate
+OUTPUT_LOAD = 50e-15
+
+AAF1M_NODES = {"C1": 1, "L2": 2, "C3": 3, "L4": 4, "C5": 5}
+
+
+def node_parasitics(cin: float, cout: float, load: float = OUTPUT_LOAD) -> dict[int, float]:
+    """Floating-equivalent parasitic capacitance of each ladder node, in F.
+
+    Each OTA adds its differential input capacitance to the node it reads
+    and its differential output capacitance to the node it drives. A
+    grounded load on each output counts at half its value.
+    """
+    for name, value in (("input capacitance", cin), ("output capacitance", cout)):
+        _positive(name, value)
+    if not math.isfinite(load) or load < 0:
+        raise ValueError(f"load must not be negative, got {load!r}")
+    nodes = {node: 0.0 for node in AAF1M_NODES.values()}
+    for driven, read in AAF1M_OTAS.values():
+        nodes[driven] += cout
+        if read:
+            nodes[read] += cin
+    nodes[5] += load / 2
+    return nodes
+
+
+def predistort(values: dict[str, float], parasitics: dict[int, float],
+               bottom: dict[str, float] | None = None) -> dict[str, float]:
+    """Drawn value of each capacitor: its ladder value less its node's parasitics.
+
+    bottom gives each capacitor's bottom plate to substrate on one net (one
+    half's plate), which counts at half its value.
+    """
+    bottom = bottom or {}
+    drawn = {}
+    for name, value in values.items():
+        _positive(f"{name} value", value)
+        if name not in AAF1M_NODES:
+            raise ValueError(f"{name} is no capacitor of aaf1m")
+        less = parasitics[AAF1M_NODES[name]] + bottom.get(name, 0.0) / 2
+        if less >= value:
+            raise ValueError(f"{name}: {less * 1e15:.1f} fF of parasitics exceed its {value * 1e15:.1f} fF")
+        drawn[name] = value - less
+    return drawn
+
+
+@dataclass(frozen=True)
+class Aaf1mCapacitors:
+    unit: MimUnit
+    drawn: dict[str, float]
+    bottom: dict[str, float]
+
+
+def aaf1m_capacitors(ota: dict[str, float] = OTA_TT) -> Aaf1mCapacitors:
+    """Predistorted capacitors, their common unit and each half's bottom plate, from two passes."""
+    from . import capacitors
+    from .draw import new_layout
+
+    values = aaf1m_values()
+    parasitics = node_parasitics(ota["cin"], ota["cout"])
+    bottom: dict[str, float] = {}
+    for _ in range(2):
+        drawn = predistort(values, parasitics, bottom)
+        unit = mim_unit(drawn)
+        bottom = {}
+        for name, count in unit.counts.items():
+            made = capacitors.array(new_layout(), "sizing", [(name.lower(), count)], unit.width, unit.height)
+            bottom[name] = made.description.figures[f"{name.lower()}.a.bottom_ff"] * 1e-15
+    drawn = predistort(values, parasitics, bottom)
+    unit = mim_unit(drawn)
+    return Aaf1mCapacitors(unit, drawn, bottom)
+
+
+def schematic_ladder(ota: dict[str, float] = OTA_TT) -> Ladder:
+    """The ideal ladder of aaf1m's schematic: drawn capacitors, and the OTA's G, G ro and port capacitances."""
+    sized = aaf1m_capacitors(ota)
+    capacitance = [2 * sized.unit.counts[name] * sized.unit.capacitance for name in AAF1M_NODES]
+    return Ladder(capacitance, ota["g"], extra=node_parasitics(ota["cin"], ota["cout"]),
+                  conductance=aaf1m_conductance(ota["g_ro"], ota["g"]), delay=ota["delay"])
+
+
+def compare_file(path) -> Comparison:
+    frequencies, gain = read_response(path)
+    return compare(frequencies, gain, schematic_ladder())
+
+
+def main(argv=None) -> int:
+    import os
+    import sys
+
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        print(report())
+        return 0
+    if argv[0] != "compare" or len(argv) > 2:
+        print("usage: python -m precella.sizing [compare [RESPONSE]]")
+        return 2
+    path = Path(argv[1]) if len(argv) == 2 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "response.txt"
+    try:
+        result = compare_file(path)
+    except ValueError as error:
+        print(f"compare FAIL: {error}")
+        return 1
+    print(result.describe())
+    print(f"ladder_db = {result.worst_db:.6g}")
+    print(f"ladder_deg = {result.worst_deg:.6g}")
+    return 0
+
+
 if __name__ == "__main__":
-    print(report())
+    raise SystemExit(main())

@@ -1,0 +1,185 @@
+aaf1m
+=====
+
+aaf1m is the fifth-order Butterworth anti-alias filter of the first release: the doubly terminated LC ladder C1, L2, C3, L4, C5 simulated by eleven OTAs and five floating capacitors, with the bias block that feeds them. cells/aaf1m_cells.py writes its schematic, cells/aaf1m.spice, from the sizing module, and signoff/aaf1m.toml judges it on the schematic at the specification's seven corners. The layout is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Connection
+   * - inp, inn
+     - differential input, at the front end's common mode VDD/2
+   * - outp, outn
+     - differential output, at VCM, each loaded by 50 fF in every bench
+   * - vdd, vss
+     - supply, 3.0 to 3.6 V
+
+Ladder
+------
+
+Each OTA adds or takes G times the voltage of the node it reads at the node it drives. Gin turns the input into the current G vin at node 1, Gs and Gl are the terminations, and G2a to G2d and G4a to G4d are the gyrators of L2 and L4, whose capacitors sit on the nodes x2 and x4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 40
+
+   * - OTA
+     - Reads
+     - Drives
+     - Sense
+   * - Gin
+     - inp, inn
+     - node 1
+     - adds
+   * - Gs
+     - node 1
+     - node 1
+     - takes (termination)
+   * - G2a, G2d
+     - node 1, x2
+     - x2, node 3
+     - adds
+   * - G2b, G2c
+     - node 3, x2
+     - x2, node 1
+     - takes
+   * - G4a, G4d
+     - node 3, x4
+     - x4, node 5
+     - adds
+   * - G4b, G4c
+     - node 5, x4
+     - x4, node 3
+     - takes
+   * - Gl
+     - node 5
+     - node 5
+     - takes (termination)
+
+Capacitors
+----------
+
+The ladder values are those of the sizing module at fc = 1 MHz and G = 10 uS. Each is predistorted by the parasitics of its node: the differential input capacitance of the OTAs that read the node (119.6 fF), the differential output capacitance of those that drive it (12.05 fF), half of the 50 fF load on node 5, and half of the bottom plate that each net of the capacitor carries, from the MiM array generator's figures. The OTA's figures are its rows at tt in signoff/ota.toml. The sizing module then picks one common unit, 4.065 by 5.01 um (43.50 fF), with an even count for each half.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 14 16 12 14
+
+   * - Element
+     - Ladder (fF)
+     - Node (fF)
+     - Plate (fF)
+     - Drawn (fF)
+     - Units a half
+     - Rounding
+   * - C1
+     - 983.6
+     - 275.3
+     - 6.56
+     - 705.0
+     - 8
+     - minus 1.28 %
+   * - L2
+     - 2575.2
+     - 263.3
+     - 19.54
+     - 2302.1
+     - 26
+     - minus 1.75 %
+   * - C3
+     - 3183.1
+     - 263.3
+     - 25.31
+     - 2907.1
+     - 34
+     - plus 1.75 %
+   * - L4
+     - 2575.2
+     - 263.3
+     - 19.54
+     - 2302.1
+     - 26
+     - minus 1.75 %
+   * - C5
+     - 983.6
+     - 288.3
+     - 6.56
+     - 692.1
+     - 8
+     - plus 0.57 %
+
+The schematic holds no bottom plates, which only the layout will add, so the schematic's capacitors are about 0.5 % short of the predistorted values at the plates' share.
+
+Benches and results
+-------------------
+
+The benches drive the input at VDD/2, the front end's common mode, and load each output with 50 fF. ac reads f-3dB, the attenuation at 3 MHz and the flatness to 0.5 MHz against minus 6.02 dB, noise integrates the differential output noise from 1 kHz to 1 MHz, hd3 takes the third harmonic of a 100 kHz sine of 100 mVpp differential by a discrete Fourier sum over ten periods, op reads the supply current, mc reads f-3dB and the output common mode under mismatch, and psrr the ratio of the differential gain to that from VDD at 10 kHz.
+
+The tables below come from ``signoff run signoff/aaf1m.toml`` of this revision, on the schematic. doc/results_table.py writes them from build/signoff/aaf1m/spec/values.csv of that run.
+
+.. include:: aaf1m_results.rst
+
+psrr reads 220 to 249 dB, which is the symmetry of the schematic and the rounding of ngspice, not a rejection figure, and no run reads it under mismatch (signoff/pending, miss:psrr-symmetry). The output common mode under mismatch reads minus 49.0 to plus 12.0 mV over the 40 samples, against the stretch row's 50 mV, most of it the mismatch of the small load sources (W 2, L 2) that the CMFB mirrors. The stretch row cmfb_pm has no bench yet (build:cmfb-bench), and the settle check's common-mode steps at every node stand in for the common-mode stability of the parallel CMFB loops.
+
+Comparison with the ideal ladder
+--------------------------------
+
+The ac bench writes its response, and ``python3 -m precella.sizing compare`` holds it against the ideal ladder of the sizing module built from the drawn capacitors (each half's units times the kit model's unit value), the OTA's G, its output conductance from G ro and its port capacitances at tt. The OTA's G lags by a delay of 4.7 ns at tt (the drain's share of the 12 um channel's charge gives G (1 - j omega 4.7 ns), 1.7 degrees at 1 MHz), which ota_ac prints as g_delay_ns. Through five nodes the lag adds up to about 24 degrees at 3 MHz and 1.2 dB near 1 MHz, so the reference counts it. With it the schematic differs from the ladder by at most 0.047 dB and 1.00 degrees from 1 kHz to 3 MHz at tt, against the comparison's 1 dB and 10 degrees, and the rows ladder_db and ladder_deg hold those limits at tt.
+
+Faults
+------
+
+Each fault is a patch in tests/faults whose first lines say it is a deliberate test bug, and the faults check of the signoff run applies it to a copy of the project and rebuilds the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - termination_half_g
+     - Gl drawn from an OTA with half its input fingers and half its tail
+     - spec flatness (2.48 dB at tt in a single run)
+   * - c3_halved_f3db, c3_halved_atten, c3_halved_ladder
+     - C3 drawn with half its units
+     - spec f3db and atten_3mhz at rc_fast (1.59 MHz and 35.3 dB in single runs) and ladder_db at tt; at tt f3db (1.23 MHz) and the attenuation (46.1 dB) still pass
+
+Passive margin
+--------------
+
+The passive corners fill the window from both sides. The bias block's mirror ratio (19/9) was picked from runs of the ac bench at rc_slow and rc_fast, so that the margins are equal: f-3dB at rc_slow sits 3.3 % above 0.70 MHz (0.7231 MHz at the last run), and the attenuation at rc_fast sits 1.38 dB above 40 dB, which at 100 dB a decade is 3.2 % of frequency. The ratios 9/4, 11/5, 13/6 and 17/8 gave 6.2 % and 0.8 %, 5.0 % and 1.7 %, 4.4 % and 2.3 %, and 3.6 % and 3.0 %.
+
+Crossings
+---------
+
+The ac bench was run once, with ``signoff sim --schematic`` on a scratch configuration of four crossing corners that is not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - f-3dB (MHz)
+     - At 3 MHz (dB)
+     - Flatness (dB)
+   * - ss, -40 C, 3.0 V
+     - 0.974
+     - 49.7
+     - 0.139
+   * - ff, 125 C, 3.0 V
+     - 0.841
+     - 55.9
+     - 0.146
+   * - ss, 27 C, 3.0 V, res and cap low
+     - 1.136
+     - 43.8
+     - 0.114
+   * - ff, 27 C, 3.6 V, res and cap high
+     - 0.766
+     - 59.3
+     - 0.162
+
+Every row holds at the crossings.

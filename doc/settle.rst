@@ -1,0 +1,206 @@
+Settle check
+============
+
+The settle check runs the assembled aaf1m schematic (cells/aaf1m.spice with the bias block and the eleven OTAs) in the time domain at every corner of the specification. The ac, noise and op benches solve for an operating point or linearise about one, so a common-mode oscillation of the parallel CMFB loops, or a bias core that stays in its zero-current state, passes every binding row. The check ramps the supply with a leakage load on the bias core and then steps the common mode of each node pair in turn, and it fails unless the supply current and the common mode of every node pair return to their operating-point values within a tolerance and a window. ``precella.settle`` writes the decks from the templates in benches/settle, runs ngspice and judges the traces.
+
+Bench
+-----
+
+Every deck drives the filter the same way (benches/settle/circuit.spi). The input pair sits at VDD/2 of the supply, the front end's common mode, through a controlled source that follows the supply during a ramp. Each output carries 50 fF to ground, as in the ac bench. Two current sources of 1 nA load the core's gate nodes in the sense that holds the core off: one draws current out of vn (the nmos gate node) to vss, and one drives current from vdd into vp (the pmos gate node). They are connected to the flattened nodes xdut.xbias.vn and xdut.xbias.vp. Ten pulse current sources, two for each node pair, carry the common-mode steps and stay at zero in every other run.
+
+Each deck loads the same combined model files as the sign-off runs for its corner, with mismatch off and seed 1. The passive corners load the capacitor and resistor parameters and the rescap files of their res and cap values. ngspice runs with one thread in a folder of its own under build/settle/CORNER/EVENT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 17 17
+
+   * - Run
+     - Stimulus
+     - Window
+     - Hold
+   * - op
+     - supply at VDD with the leakage, for the reference values
+     -
+     -
+   * - ramp_1us
+     - supply from 0 to VDD in 1 us, from the operating point with the supply at 0 V
+     - 10 us
+     - 2.5 us
+   * - ramp_10ms
+     - supply from 0 to VDD in 10 ms
+     - 10 us
+     - 2.5 us
+   * - step_n1, step_x2, step_n3, step_x4, step_out
+     - from the operating point, a charge of 3.5 fC into each net of one pair (3.5 uA for 0.8 ns with 0.2 ns edges) at 0.2 us
+     - 1.6 us
+     - 0.4 us
+
+ngspice takes a source's dc value for the operating point that precedes a transient, so the ramped supply carries dc 0 and each ramp starts from a circuit that is off. Each step run starts from the operating point of its own deck, which is the circuit of the op run with the pulse sources at zero. Every other node is left free in every run.
+
+The traces are the supply current (idd) and the common mode of each node pair, the mean of its two nets (cm_n1, cm_x2, cm_n3, cm_x4 and cm_out for n1p/n1n, x2p/x2n, n3p/n3n, x4p/x4n and outp/outn). Every event is judged from its start (the end of the ramp, or the step) over its window and the hold that follows.
+
+Tolerances, windows and stimulus
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Quantity
+     - Value
+     - Reason
+   * - common-mode tolerance
+     - 5 mV
+     - a tenth of the step, and a fifth of the 27 mV that the bias_vcm row allows VCM
+   * - supply-current tolerance
+     - 1 % of the reference
+     - a ninth of the loss of one OTA's bias (8 of about 89 bias currents)
+   * - step window
+     - 1.6 us
+     - the ideal ladder's 10 % settling at the slow end of the f-3dB window
+   * - step hold
+     - 0.4 us
+     - about eight periods of the common-mode loops
+   * - ramp window
+     - 10 us
+     - three times the VCM divider's settling from a full lag
+   * - ramp hold
+     - 2.5 us
+     - four time constants of the VCM divider
+   * - common-mode step
+     - 3.5 fC a net, about 50 mV
+     - ten times the tolerance, under a fifth of the sensing pairs' overdrive
+   * - leakage
+     - 1 nA on vn and on vp
+     - above the 0.7 nA at which a beta multiplier without its start-up circuit stays off at ss and minus 40 C
+   * - largest time step
+     - 5 ns (10 us in ramp_10ms)
+     - eight points a period of the common-mode loops
+
+A common-mode disturbance must be gone by the time the filter's own response to a signal step has settled, so that it never outlasts the signal it rides on. The ideal fifth-order Butterworth response settles a step to within 10 % (the ratio of the 5 mV tolerance to the 50 mV step) in 1.60 us at 0.70 MHz, the lowest f-3dB that the specification allows, and 1.23 us at the 0.91 MHz of tt. The step window is therefore 1.6 us. The CMFB loops are expected to be far faster. Each output's CMFB turns a common-mode change into a load current of 2 x 4.43 uS (the sensing device's gm at tt, through the 1:2 pmos mirror), so the two loops on an inner net give 17.7 uS on about 67 fF, a unity-gain frequency of 42 MHz, and the mirror's diode node (9.5 uS on 139 fF of pmos gates) adds a pole at 10.8 MHz. The loop then crosses near 21 MHz by hand, so the hold of 0.4 us holds about eight periods of it.
+
+The ramp window is set by the slowest linear time constant of the block once the supply is up, the VCM divider's. Its two halves of 8 segments of l=30 (221 kOhm a segment) give 0.88 MOhm on the 22 sensing gates (25.4 fF each at tt), 0.49 us, or 0.57 us with the resistor 15 % high. From a lag of the whole VCM (at most 1.8 V) it needs 5.9 time constants, 3.3 us, to come within 5 mV. The start-up of the core from its off state is not a small-signal process and has no time constant of its own, so the window is three times that figure, 10 us. At the end of the 10 ms ramp the divider lags by the slope times its time constant, 0.2 mV, so a filter whose core has started is at its operating point when that ramp ends. The 10 ms ramp runs on a 10 us grid, which holds only one point in a 10 us window, so it is judged over 1 ms with a hold of 0.25 ms, as the bias block's start-up bench judges its slow ramp.
+
+The step is a charge rather than a voltage, because any source that holds a node loads it and changes the loop under test. The common-mode capacitance of a net, measured with an ac run at 1 GHz above the loops, is 67 fF on x2, n3 and x4, 82 fF on n1 (three OTA outputs) and 109 fF on out (with the 50 fF load), so 3.5 fC moves the inner nets by about 50 mV, n1 by about 42 mV and the outputs by about 32 mV. 50 mV is ten times the tolerance and under a fifth of the sensing pairs' effective overdrive (2 Id / gm = 0.28 V at tt), so the loop answers in its linear range. The step runs fail when the kick, the largest deviation of the stepped pair within 10 ns of the step, stays under twice the tolerance, because such a step would test nothing.
+
+The op run is refused when its supply current is under 79.2 uA, the 88 bias currents of the eleven OTAs at the 0.90 uA floor of the bias_ib row. An operating point with the core off would otherwise make a ramp that leaves the core off look settled.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Meaning
+   * - settle
+     - time from the event to the last entry of the trace into its tolerance band, interpolated between samples, or never when the trace is outside the band at the end of the hold
+   * - residual
+     - largest deviation from the reference in the hold
+   * - kick
+     - largest deviation of the stepped pair's common mode within 10 ns of the step
+   * - ringing
+     - frequency of the crossings of the deviation through its mean in the hold, printed for a trace whose residual exceeds its tolerance
+
+An event passes when every trace has settled within its window, which also keeps the whole hold inside the band. The command prints the reference values of each corner, one line for each event with its slowest trace, its largest residual against that trace's tolerance, the ringing and the kick, and at the end the worst settling time (the largest share of its window) and the worst residual (the largest share of its tolerance), each with its corner, event and trace.
+
+Running
+-------
+
+::
+
+    python -m precella.settle            # the seven corners
+    python -m precella.settle --short    # tt, ss_hot and ff_cold
+
+The command ends with ``settle PASS`` or ``settle FAIL`` and exits non-zero on a failure. It fails when a trace does not settle, when a step does not reach its node, when the reference has the core off, when ngspice reports an error or exits non-zero, when a figure or a trace file is missing, garbled, short or holds a value that is not a number, when the kit's model files are missing, and when a run takes longer than 600 s (``--timeout``), which the slow ramp at ss_hot needs about 215 s of.
+
+Tests
+-----
+
+The unit tests hold the judge to traces built in numpy: an exponential that settles 1 % inside the tolerance passes and one that settles 1 % outside fails, a settling time 1 % inside and outside the window passes and fails, and a 15 MHz oscillation that decays too slowly or grows fails with its frequency read within 2 %. A supply current 0.99 % and 1.01 % off its reference, and a kick of 9.9 and 10.1 mV, land on either side of their limits. An empty trace, a nan, a time axis that falls, a trace that ends before the hold is over, a missing trace, a trace file with a wrong header, a garbled or short line or a single row, a missing file, an unreadable corner file, a missing bench and a reference with the core off all fail. The worst settling time and the worst residual are picked from unequal values in both orders, and a trace that never settles is the worst. An ngspice error, a time-out, a deck that writes no trace, a reference without a figure and the kit name nokit fail the run or the command.
+
+Three tests compare a kind of figure with a hand calculation. An RC of 100 kOhm and 10 pF, run in ngspice and read by the same code, settles a 50 mV step into 5 mV after tau ln(10) = 2.30 us and leaves 50 mV e^-3 = 2.49 mV after a 3 us window, both within 1 %. At tt the reference supply current equals 89 bias currents (8 for each OTA and about one for the core) plus the divider's 3.3 V over 16 segments within 5 %, and every common mode lies within 27 mV of VDD/2. The kick on x2 at tt equals 2 x 3.5 fC over the pair's common-mode capacitance from an ac run at 1 GHz within 15 %.
+
+A test applies the planted fault tests/faults/startup_removed.patch (the start-up device's drain on vss instead of vp) to a copy of the project, writes its schematics again and holds that the supply current does not settle after the 10 ms ramp at tt.
+
+Results
+-------
+
+The first run of the check, with the OTA's load sources and common-mode diode at W 4, L 4, failed at every corner. The inner nodes held a common-mode oscillation of 11 to 18 MHz, with 190 to 750 mV peak to peak on x2, n3 and x4, which a kick of 0.5 mV at tt also started, so the operating point itself was unstable in common mode. By hand the loop crossed near 21 MHz with the mirror's diode pole at 10.8 MHz. The OTA's load and diode are now W 2, L 2 (doc/ota.rst), which moves that pole four times higher. The same run showed the supply current ringing at half the step rate after the fast ramp, which is the trapezoidal rule's ringing on the current through the ladder capacitors, so the decks integrate with Gear's method. The slow ramp's window is now 1 ms on its 10 us grid.
+
+The table gives the last run of ``python -m precella.settle`` at every corner (957 s on one core while other runs shared the machine; the short form took 351 s). Every event passes. The worst settling time is 5.32 us of the 10 us ramp window (idd at ss_hot and rc_slow), and every step settles within 0.08 us of its 1.6 us window, with no residual above 0.01 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 12 20 28
+
+   * - Corner
+     - idd (uA)
+     - ramp_1us settles (us)
+     - ramp_10ms
+     - steps settle (us)
+     - kick n1, x2, n3, x4, out (mV)
+   * - tt
+     - 115.53
+     - 4.18
+     - pass
+     - 0.034 to 0.066
+     - 43.3, 53.1, 53.2, 52.9, 31.9
+   * - ss_hot
+     - 146.53
+     - 5.32
+     - pass
+     - 0.035 to 0.060
+     - 35.9, 42.5, 43.0, 42.8, 28.4
+   * - ff_cold
+     - 94.64
+     - 3.34
+     - pass
+     - 0.032 to 0.061
+     - 44.5, 54.8, 54.9, 54.6, 32.6
+   * - sf_cold
+     - 88.76
+     - 4.24
+     - pass
+     - 0.034 to 0.066
+     - 40.6, 50.0, 50.2, 50.0, 30.8
+   * - fs_hot
+     - 153.93
+     - 4.15
+     - pass
+     - 0.035 to 0.067
+     - 44.6, 54.2, 54.4, 54.0, 32.5
+   * - rc_slow
+     - 97.58
+     - 5.32
+     - pass
+     - 0.038 to 0.076
+     - 38.9, 47.2, 47.6, 47.4, 29.8
+   * - rc_fast
+     - 139.39
+     - 3.34
+     - pass
+     - 0.031 to 0.060
+     - 44.2, 54.1, 54.2, 53.9, 32.5
+
+The core starts after both ramps at every corner, and the slow ramp ends at the operating point.
+
+Start-up fault
+--------------
+
+tests/faults/startup_removed.patch ties the start-up device's drain to vss. It was applied to a copy and the schematics written again, before the load of the OTA and the integration method changed, and the seven corners were run once: the core stayed off after both ramps at every corner, with the supply current over the hold at 0.74 to 1.21 uA, the VCM divider's current alone, against references of 88.8 to 153.9 uA. With Gear's method the copy's op run itself lands in the off state (1.16 uA at tt), and the reference is refused. The fault startup_removed of signoff/aaf1m.toml runs ``python3 -m precella.settle --corner tt`` on the patched copy and expects ``settle FAIL``, and the last faults run of signoff/aaf1m.toml caught it. tests/test_settle.py applies the patch at tt and holds that the reference is refused, or, where the op run finds the running core, that the slow ramp leaves it off.
+
+Run times
+---------
+
+Each ngspice run uses one core. The last run of the seven corners took 957 s and the short form (tt, ss_hot, ff_cold) 351 s, both while other simulations shared the machine. The slow ramp at ss_hot alone takes about 215 s, the other events 5 to 15 s each. The short form runs in ``make test`` and the whole set in ``make crossings``. The unit tests take about 55 s, most of it in ngspice.
+
+Limits of the check
+-------------------
+
+The check runs the schematic. The extracted netlist adds wiring capacitance to every node and changes the loops, and the check must be repeated on it once the layout exists.
+
+The 10 ms ramp runs with time steps of up to 10 us, because a 5 ns step over 10 ms would take hours. Such steps cannot follow a common-mode oscillation and damp it numerically, so this run shows whether the core starts and where the levels settle, and the 1 us ramp and the steps judge the loops. Where the simulator does follow an oscillation during the slow ramp, the run cannot finish within the time-out and fails.
+
+The leakage is an ideal current source, which keeps drawing 1 nA when the supply is off. A trace that oscillates with an amplitude inside its tolerance passes.
