@@ -217,7 +217,7 @@ The layout phase of the plan and its changed budgets got the same review. The wo
 CI times
 --------
 
-``make test`` runs the parts below in order and prints a line "time: PART N s" after each. The budget is the plan's, 60 minutes on two cores in all. The times are those of one run of ``bash .ci/run`` on a clean clone of the commit that landed the area-weighted centroid check, with an empty HOME, on 2026-12-23.
+``make test`` runs the parts below in order and prints a line "time: PART N s" after each. The budget is the plan's, 60 minutes on two cores in all. The times are those of one run of ``bash .ci/run`` on a clean clone of the commit that landed aaf1m at schematic level, with an empty HOME and the run held to two cores (taskset), on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -230,28 +230,40 @@ CI times
    * - set-up
      - the virtual environment and the Python packages
      - 5 min with the unit tests
-     - 15
+     - 19
    * - unit tests
      - pytest on tests/
      - 5 min with the set-up
-     - 2
+     - 84
    * - layout build
-     - ``make aaf1m``, which builds the primitive cells so far
+     - ``make aaf1m``, which builds the primitive cells and ota5t
      - 5 min with the views
-     - 0
+     - 6
    * - own layout checks
-     - the centroid and ring checks of every primitive
+     - the centroid and ring checks of the matched primitives and ota5t
      - 5 min
-     - 2
+     - 11
+   * - thermal bench
+     - ``python -m precella.thermal --short``, 8 cases
+     - 45 min with the settle check and the signoff runs
+     - 18
+   * - settle check
+     - ``python -m precella.settle --short``, tt, ss_hot and ff_cold
+     - as above
+     - 424
    * - signoff primitives
      - ``signoff run signoff/primitives.toml``
-     - 45 min with aaf1m
-     - 11
+     - as above
+     - 92
+   * - signoff ota
+     - ``signoff run signoff/ota.toml``, on the schematic
+     - as above
+     - 215
    * - signoff aaf1m
-     - ``signoff run signoff/aaf1m.toml``
-     - 45 min with the primitives
-     - 1
+     - ``signoff run signoff/aaf1m.toml``, on the schematic
+     - as above
+     - 402
    * - total
      - ``bash .ci/run``
      - 60 min
-     - 31
+     - 1270

@@ -12,7 +12,7 @@ Pass the tests (this is what CI runs through `.ci/run`):
 
     make test
 
-`make test` (about 20 minutes) creates a virtual environment in .venv with klayout, numpy, scipy and pytest, runs the unit tests, builds the layouts, runs the own centroid and guard-ring checks on the matched primitives, runs the short forms of the thermal bench and the settle check, runs `signoff run` on signoff/primitives.toml, signoff/ota.toml and signoff/aaf1m.toml, and prints signoff/pending. It prints the time of each part.
+`make test` (about 21 minutes on two cores) creates a virtual environment in .venv with klayout, numpy, scipy and pytest, runs the unit tests, builds the layouts, runs the own centroid and guard-ring checks on the matched primitives, runs the short forms of the thermal bench and the settle check, runs `signoff run` on signoff/primitives.toml, signoff/ota.toml and signoff/aaf1m.toml, and prints signoff/pending. It prints the time of each part.
 
 ## Tools
 
