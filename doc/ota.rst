@@ -53,7 +53,7 @@ The OTA draws 10.32 uA at tt with its bias current, against the 11.8 uA that the
 Bias block
 ----------
 
-A beta multiplier sets the current, I = n UT ln(K) / R, with K = 8 (4 fingers of W 10, L 1 against 32) and R the four 5 um segments of res_xhigh_po that res_ptat holds (146.7 kOhm at tt). The core runs in weak inversion at 0.61 uA at tt, and the pmos mirror hands each of the eleven outputs 19/9 of it (9 fingers in each core branch, 19 in each output). By the formula, 0.61 uA over 146.7 kOhm takes n UT ln(K) of 90 mV, so the slope factor n comes out at 1.67, which also holds the body effect of the source-degenerated device. The ratio of 19/9 sets G at tt so that the filter's margins at the two passive corners are equal (doc/aaf1m.rst). The start-up circuit is a chain of eight pmos of W 0.42, L 20 from vdd to node st, which a copy of the core's nmos diode pulls low once the core runs, and an nmos of W 0.42, L 20 on st that pulls the pmos gate down while the core is off. vcm comes from the matched divider of res_divider, two halves of 8 segments of 30 um, so VCM is VDD/2. The block draws 2.34 uA at tt without the OTAs' bias currents.
+A beta multiplier sets the current, I = n UT ln(K) / R, with K = 8 (4 fingers of W 10, L 1 against 32) and R the four 5 um segments of res_xhigh_po that res_ptat holds (146.7 kOhm at tt). The core runs in weak inversion at 0.59 uA at tt (86.5 mV across the 146.7 kOhm resistor in an op run of the schematic), and the pmos mirror has 9 fingers in each core branch and 19 in each output. Each output carries 1.293 uA, 2.19 times the core, where the finger ratio gives 2.11, because the outputs work at a larger drain-source voltage than the core's diode. By the formula, n UT ln(K) of 86.5 mV gives a slope factor n of 1.61, which also holds the body effect of the source-degenerated device. The ratio of 19/9 sets G at tt so that the filter's margins at the two passive corners are equal (doc/aaf1m.rst). The start-up circuit is a chain of eight pmos of W 0.42, L 20 from vdd to node st, which a copy of the core's nmos diode pulls low once the core runs, and an nmos of W 0.42, L 20 on st that pulls the pmos gate down while the core is off. vcm comes from the matched divider of res_divider, two halves of 8 segments of 30 um, so VCM is VDD/2. The block draws 2.34 uA at tt without the OTAs' bias currents.
 
 With VCM at VDD/2, the OTAs inside the filter and Gin, whose inputs sit at the front end's VDD/2, share one input common mode. The tail headroom is set by the pair's gate-source voltage at 1.5 V at 3.0 V, which the row ota_tail_gin holds.
 

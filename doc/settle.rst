@@ -77,7 +77,7 @@ Tolerances, windows and stimulus
      - 5 ns (10 us in ramp_10ms)
      - eight points a period of the common-mode loops
 
-A common-mode disturbance must be gone by the time the filter's own response to a signal step has settled, so that it never outlasts the signal it rides on. The ideal fifth-order Butterworth response settles a step to within 10 % (the ratio of the 5 mV tolerance to the 50 mV step) in 1.60 us at 0.70 MHz, the lowest f-3dB that the specification allows, and 1.23 us at the 0.91 MHz of tt. The step window is therefore 1.6 us. The CMFB loops are expected to be far faster. Each output's CMFB turns a common-mode change into a load current of 2 x 4.43 uS (the sensing device's gm at tt, through the 1:2 pmos mirror), so the two loops on an inner net give 17.7 uS on about 67 fF, a unity-gain frequency of 42 MHz, and the mirror's diode node (9.5 uS on 139 fF of pmos gates) adds a pole at 10.8 MHz. The loop then crosses near 21 MHz by hand, so the hold of 0.4 us holds about eight periods of it.
+A common-mode disturbance must be gone by the time the filter's own response to a signal step has settled, so that it never outlasts the signal it rides on. The ideal fifth-order Butterworth response settles a step to within 10 % (the ratio of the 5 mV tolerance to the 50 mV step) in 1.60 us at 0.70 MHz, the lowest f-3dB that the specification allows, and 1.23 us at the 0.91 MHz of tt. The step window is therefore 1.6 us. The CMFB loops are expected to be far faster. Each output's CMFB turns a common-mode change into a load current of 2 x 4.43 uS (the sensing device's gm at tt, through the 1:2 pmos mirror), so the two loops on an inner net give 17.7 uS on about 67 fF, a unity-gain frequency of 42 MHz. With the first load of the OTA (W 4, L 4) the mirror's diode node (9.5 uS on 139 fF of pmos gates) added a pole at 10.8 MHz, and a hand calculation put the crossover near 21 MHz. The load of W 2, L 2 has a quarter of that gate capacitance, which moves the pole near 43 MHz. At 21 MHz the hold of 0.4 us holds about eight periods of the loop, and more at any faster crossover.
 
 The ramp window is set by the slowest linear time constant of the block once the supply is up, the VCM divider's. Its two halves of 8 segments of l=30 (221 kOhm a segment) give 0.88 MOhm on the 22 sensing gates (25.4 fF each at tt), 0.49 us, or 0.57 us with the resistor 15 % high. From a lag of the whole VCM (at most 1.8 V) it needs 5.9 time constants, 3.3 us, to come within 5 mV. The start-up of the core from its off state is not a small-signal process and has no time constant of its own, so the window is three times that figure, 10 us. At the end of the 10 ms ramp the divider lags by the slope times its time constant, 0.2 mV, so a filter whose core has started is at its operating point when that ramp ends. The 10 ms ramp runs on a 10 us grid, which holds only one point in a 10 us window, so it is judged over 1 ms with a hold of 0.25 ms, as the bias block's start-up bench judges its slow ramp.
 

@@ -50,6 +50,12 @@ _CUT_HALF = snap(rule("via3.1") / 2 + rule("via3.1") + rule("via3.2"))
 _BAND_HALF = snap(max(_CUT_HALF + rule("m4.3"), rule("via4.1") / 2 + rule("via4.4")))
 _VIA4 = rule("via4.1")
 _BUS_WIDTH = 0.60
+_STRAP_HALF = 0.30
+_STUB_HALF = 0.20
+
+# a top plate's landing: met3 and met4 this long beyond capm.11, and 0.8 um more to its bus
+_LANDING = 1.2
+_LANDING_REACH = snap(rule("capm.11") + _LANDING + 0.8)
 
 
 def unit_capacitance(a: float, b: float, corner: str = "nom") -> float:
@@ -148,8 +154,6 @@ def array(layout, name: str, capacitors, a: float, b: float) -> Primitive:
     description.validate()
     return Primitive(canvas.cell, description)
 
-
-_STUB_HALF = 0.20
 
 
 def _unit(canvas: Canvas, box: Box):
@@ -274,10 +278,6 @@ def _draw_block(canvas, capacitor, units, rows_a_half, a, b, left, buses, stubs)
     return bus_right.right
 
 
-_STRAP_HALF = 0.30
-_LANDING_REACH = snap(rule("capm.11") + 1.2 + 0.8)
-
-
 def _top_exit(canvas: Canvas, strap_end: float, ring_edge: float, middle: float, bus: Box, sign: int):
     """met5 from the row's end unit over the dummy column, down to a met3 landing clear of every plate."""
     half_via = _VIA4 / 2
@@ -292,7 +292,7 @@ def _top_exit(canvas: Canvas, strap_end: float, ring_edge: float, middle: float,
 
     # met4 pad outwards, met3 landing from capm.11 on, via2 at its far end, met2 to the bus
     landing = ring_edge + sign * rule("capm.11")
-    far = landing + sign * 1.2
+    far = landing + sign * _LANDING
     x0, x1 = sorted((pad_edge, far))
     canvas.rect(tech.MET4, Box(x0, middle - 0.6, x1, middle + 0.6))
     x0, x1 = sorted((landing, far))

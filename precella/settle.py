@@ -58,7 +58,6 @@ SHORT = ("tt", "ss_hot", "ff_cold")
 # the slow ramp at ss_hot takes about 215 s on one core
 TIMEOUT_S = 600.0
 SPREADS = ("low", "nom", "high")
-RESCAP = {"low": "low", "nom": "typical", "high": "high"}
 
 
 class SettleError(Exception):
@@ -102,22 +101,11 @@ def read_corners(path: Path = LIMITS) -> list[Corner]:
 
 
 def model_header(corner: Corner) -> str:
-    # thermal.model_header keeps the capacitors typical, so the passive corners swap its cap and rescap files
-    header = thermal.model_header(corner.process, corner.res, corner.temp, corner.vdd)
-    swaps = {"continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{corner.cap}.spice",
-             "rescap/res_typical__cap_typical.spice":
-                 f"rescap/res_{RESCAP[corner.res]}__cap_{RESCAP[corner.cap]}.spice",
-             "rescap/res_typical__cap_typical__lin.spice":
-                 f"rescap/res_{RESCAP[corner.res]}__cap_{RESCAP[corner.cap]}__lin.spice"}
+    try:
+        header = thermal.model_header(corner.process, corner.res, corner.temp, corner.vdd, corner.cap)
+    except thermal.ThermalError as error:
+        raise SettleError(str(error)) from None
     lines = header.splitlines()
-    for old, new in swaps.items():
-        hits = [k for k, line in enumerate(lines) if line.startswith(".include ") and line.endswith("/" + old)]
-        if len(hits) != 1:
-            raise SettleError(f"model header holds {len(hits)} includes of {old}")
-        path = Path(lines[hits[0]][len(".include "):-len(old)] + new)
-        if not path.is_file():
-            raise SettleError(f"kit model file missing: {path}")
-        lines[hits[0]] = f".include {path}"
     lines[0] = f"* {corner.name}: {corner.process}, res {corner.res}, cap {corner.cap}, {corner.temp:g} C, {corner.vdd:g} V"
     return "\n".join(lines)
 

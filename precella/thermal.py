@@ -100,24 +100,35 @@ def kit_folder() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
 
 
-def model_header(process: str, spread: str, temp: float, vdd: float) -> str:
+def model_header(process: str, spread: str, temp: float, vdd: float, cap: str = "nom") -> str:
+    """The kit's combined models for a corner; the passive corners move res and cap together."""
     if spread not in SPREAD:
         raise ThermalError(f"unknown resistor spread {spread!r}")
+    if cap not in SPREAD:
+        raise ThermalError(f"unknown capacitor spread {cap!r}")
+    # the kit's rescap files pair a res and a cap spread, and hold no spread with the other typical
+    rescap = {"low": "low", "nom": "typical", "high": "high"}
+    if cap == "nom":
+        pair = "res_typical__cap_typical"
+    elif spread == "nom":
+        raise ThermalError(f"the kit has no rescap file for cap {cap} with res nom")
+    else:
+        pair = f"res_{rescap[spread]}__cap_{rescap[cap]}"
     kit = kit_folder()
     files = [kit / "continuous" / f"parameters_fet_{process}.spice",
              kit / "continuous" / f"parameters_res_{spread}.spice",
-             kit / "continuous" / "parameters_cap_nom.spice"]
+             kit / "continuous" / f"parameters_cap_{cap}.spice"]
     files += [kit / "continuous" / f"models_{group}.spice"
               for group in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
     files += [kit / "corners" / f"{process}.spice",
               kit / "corners" / process / "specialized_cells.spice",
-              kit / "rescap" / "res_typical__cap_typical.spice",
-              kit / "rescap" / "res_typical__cap_typical__lin.spice"]
+              kit / "rescap" / f"{pair}.spice",
+              kit / "rescap" / f"{pair}__lin.spice"]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise ThermalError("kit model files missing: " + ", ".join(missing))
 
-    lines = [f"* {process}, resistor {spread}, {temp:g} C, {vdd:g} V"]
+    lines = [f"* {process}, resistor {spread}, capacitor {cap}, {temp:g} C, {vdd:g} V"]
     lines += [f".param {name}={value}" for name, value in (
         ("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
         ("process_mc_factor", 1), ("mismatch_factor", 1))]

@@ -83,13 +83,7 @@ class Sketch:
         """A ring of tap, li and met1 around the hole (left, bottom, right, top),
         with p+ (n+ with nwell) over the tap and licon and mcon in each side;
         omit names (layer, side) pairs to leave out, as ("li", "left")."""
-        outer = (left - width, bottom - width, right + width, top + width)
-        boxes = {
-            "bottom": (outer[0], outer[1], outer[2], bottom),
-            "top": (outer[0], top, outer[2], outer[3]),
-            "left": (outer[0], bottom, left, top),
-            "right": (right, bottom, outer[2], top),
-        }
+        outer, boxes = _sides(left, bottom, right, top, width)
         for name, layer in (("tap", tech.TAP), ("li", tech.LI), ("met1", tech.MET1)):
             for side in SIDES:
                 if (name, side) not in omit:
@@ -111,13 +105,7 @@ class Sketch:
 
     def frame(self, layer: tech.Layer, left, bottom, right, top, width, omit=()):
         """Four boxes of one layer around the hole (left, bottom, right, top)."""
-        outer = (left - width, bottom - width, right + width, top + width)
-        boxes = {
-            "bottom": (outer[0], outer[1], outer[2], bottom),
-            "top": (outer[0], top, outer[2], outer[3]),
-            "left": (outer[0], bottom, left, top),
-            "right": (right, bottom, outer[2], top),
-        }
+        _, boxes = _sides(left, bottom, right, top, width)
         for side in SIDES:
             if side not in omit:
                 self.box(layer, *boxes[side])
@@ -274,3 +262,15 @@ def cascode_groups():
         ("lower", "mirror", [("m1", "nmos", "@a", "@a", "vss", 2), ("m2", "nmos", "@a", "@b", "vss", 2)]),
         ("upper", "mirror", [("m3", "nmos", "in", "in", "@a", 2), ("m4", "nmos", "in", "out", "@b", 2)]),
     ]
+
+
+def _sides(left, bottom, right, top, width):
+    """The outer box and the four side boxes of a frame of width around the hole."""
+    outer = (left - width, bottom - width, right + width, top + width)
+    boxes = {
+        "bottom": (outer[0], outer[1], outer[2], bottom),
+        "top": (outer[0], top, outer[2], outer[3]),
+        "left": (outer[0], bottom, left, top),
+        "right": (right, bottom, outer[2], top),
+    }
+    return outer, boxes

@@ -77,6 +77,10 @@ def test_broken_ptat_chain_is_refused():
         thermal.derived_bias("nom", text.replace(".subckt bias ", ".subckt other "))
     with pytest.raises(thermal.ThermalError, match="spread"):
         thermal.model_header("ss", "typical", 27, 3.3)
+    with pytest.raises(thermal.ThermalError, match="capacitor spread"):
+        thermal.model_header("ss", "nom", 27, 3.3, "typical")
+    with pytest.raises(thermal.ThermalError, match="no rescap file for cap high with res nom"):
+        thermal.model_header("ss", "nom", 27, 3.3, "high")
 
 
 # limits

@@ -26,9 +26,8 @@ LOAD_L = 4.0
 
 
 class _Placed:
-    def __init__(self, primitive: Primitive, x: float, y: float, layout: db.Layout):
+    def __init__(self, primitive: Primitive, x: float, y: float):
         self.primitive = primitive
-        self.layout = layout
         bbox = primitive.cell.dbbox()
         self.dx = snap(x - bbox.left)
         self.dy = snap(y - bbox.bottom)
@@ -61,7 +60,7 @@ def ota5t(layout: db.Layout, name: str = "ota5t") -> tuple[Primitive, float]:
     placed = []
     y = 0.0
     for primitive in (tail, pair, load):
-        item = _Placed(primitive, CHANNEL, y, layout)
+        item = _Placed(primitive, CHANNEL, y)
         canvas.cell.insert(db.DCellInstArray(primitive.cell.cell_index(), db.DTrans(item.dx, item.dy)))
         placed.append(item)
         y = item.box.top + GAP

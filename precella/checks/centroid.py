@@ -14,8 +14,10 @@ BINDING_LIMIT = 100_000
 
 @dataclass
 class MemberResult:
-    member: Member
-    fingers: list[Finger]
+    """A member's fingers (or MiM units and resistor segments) and their centroid."""
+
+    member: object
+    fingers: list
     centre: tuple[Fraction, Fraction] | None
 
 
@@ -90,8 +92,8 @@ def assign(group: Group, fingers: list[Finger]):
     return best[1], best[2], bool(tied)
 
 
-def _weighted_centre(fingers: list[Finger]) -> tuple[Fraction, Fraction]:
-    """Centroid of the fingers, each weighted by its gate area."""
+def _weighted_centre(fingers: list) -> tuple[Fraction, Fraction]:
+    """Centroid of the fingers (or MiM units and resistor segments), each weighted by its area."""
     total = sum((finger.area for finger in fingers), Fraction(0))
     return (sum((finger.area * finger.centre[0] for finger in fingers), Fraction(0)) / total,
             sum((finger.area * finger.centre[1] for finger in fingers), Fraction(0)) / total)
@@ -157,13 +159,6 @@ def compare_centroids(group: Group, results: list, dbu: float, grid_um: float, o
             outcome.note(text)
 
 
-@dataclass
-class PassiveResult:
-    member: object
-    fingers: list[Unit]
-    centre: tuple[Fraction, Fraction] | None
-
-
 def _net_matches(pattern: str, net: NetRef) -> bool:
     return net.label == pattern if not pattern.startswith("@") else not net.labelled
 
@@ -196,7 +191,7 @@ def _chain(member, units: list[Unit]) -> tuple[list[Unit], str]:
 
 
 def check_passive_group(group: Group, units: list[Unit], dbu: float, grid_um: float,
-                        outcome: Outcome) -> list[PassiveResult]:
+                        outcome: Outcome) -> list[MemberResult]:
     kind = PASSIVE_KINDS[group.kind]
     units = [unit for unit in units if unit.kind == kind]
     results = []
@@ -207,8 +202,8 @@ def check_passive_group(group: Group, units: list[Unit], dbu: float, grid_um: fl
             problem = ""
         else:
             own, problem = _chain(member, units)
-        centre = _weighted_units(own) if own else None
-        results.append(PassiveResult(member, own, centre))
+        centre = _weighted_centre(own) if own else None
+        results.append(MemberResult(member, own, centre))
         first, second = member.nets
         where = f"centroid {_um(centre, dbu)}" if centre else "no centroid"
         outcome.note(f"{group.name}/{member.name}: {member.type} {first}/{second}, {len(own)} units "
@@ -226,12 +221,6 @@ def check_passive_group(group: Group, units: list[Unit], dbu: float, grid_um: fl
         outcome.fail(f"{group.name}: the units differ in size ({listed})")
     compare_centroids(group, results, dbu, grid_um, outcome)
     return results
-
-
-def _weighted_units(units: list[Unit]) -> tuple[Fraction, Fraction]:
-    total = sum((unit.area for unit in units), Fraction(0))
-    return (sum((unit.area * unit.centre[0] for unit in units), Fraction(0)) / total,
-            sum((unit.area * unit.centre[1] for unit in units), Fraction(0)) / total)
 
 
 def check(gds_path, description_path) -> Outcome:
