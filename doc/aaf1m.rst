@@ -301,6 +301,8 @@ The 270 cases of the last run (``make crossings`` on this revision, 635 s on fou
 
 Every flat miss lies at minus 40 or 125 C, none at 27 C, where the plain resistor equals the kit's segments, and the card case of the same process, supply, temperature and passives holds at every one of them. The flat resistor alone therefore explains the misses of the sign-off's models, and the rows that read them stand on signoff/pending with reasons that start with 'tool:'. The libs.tech coefficient takes the whole window: its spread of f-3dB is 1.77 from end to end with the attenuation's end at 1.24 MHz, where the lower end has 0.14 % and the upper 0.08 dB to spare.
 
+With the OTA and bias block that Magic extracts from their drawn layouts in place of the schematic's, the libs.tech cases at 125 C with the passives high fail f-3dB (ss at 3.0 and 3.6 V, tt and fs at 3.0 V), because the extracted ports load the ladder nodes beyond the predistortion.
+
 .. include:: crossings_results.rst
 
 Frequency budget
@@ -379,7 +381,7 @@ The card's coefficients missed no case and the flat misses are the resistor's, s
      - 0.7264 to 1.1999 MHz, 41.48 dB
      - holds in both models
 
-The kept point moves f-3dB up by 1.0 % at every corner for 2.2 % more bias current. A bias whose temperature law is steeper than PTAT would flatten G with the libs.tech coefficient and tilt it by as much the other way with the card's, so no such change was tried. The two sets of the kit disagree by 5 % of G at 125 C, and the design holds both.
+The kept point moves f-3dB up by 1.0 % at every corner for 2.2 % more bias current. A bias whose temperature law is steeper than PTAT would flatten G with the libs.tech coefficient and tilt it by as much the other way with the card's, so no such change was tried. The two sets of the kit disagree by 5 % of G at 125 C, and the schematic holds both, while with the extracted OTA and bias block the libs.tech set fails f-3dB at 125 C with the passives high.
 
 Trim
 ~~~~

@@ -149,7 +149,7 @@ The extracted OTA misses ota_cin and ota_cout at every corner, and both stand on
      - not read
      - 8019
 
-In the extracted netlist of this revision each input carries 25 to 26 fF of wiring to tail and 4 to 5 fF to the opposite output. Each output carries 53.5 (outn) to 57.6 fF (outp) of wiring, of which 13.0 and 16.8 fF is to tail, 10.5 to 12.0 fF to vss and 7.8 to 10.1 fF to vdd. Finding E2 of the review asked for both outputs on the same side of tail. Here tail reaches the input pair from the right, where outp leaves it, and outn leaves on the left, so the outputs see 16.8 and 13.0 fF of tail. That part of E2 is not met. An output spans the cell from the sensing pairs' gates to the cascodes, about 50 um, and each output and each input is also carried along its own row's tracks inside the primitives. The wiring to the rails and to tail would have to fall to about a third to meet 20 fF. ota_cout's limit was set at a third of C1's budget for node 1, and the predistortion takes the OTA's port capacitances off the ladder's capacitors, so the miss costs capacitor area rather than response. The sizing module still reads the schematic's figures, for the reason given in section Results after extraction.
+In the extracted netlist of this revision each input carries 25 to 26 fF of wiring to tail and 4 to 5 fF to the opposite output. Each output carries 53.5 (outn) to 57.6 fF (outp) of wiring, of which 13.0 and 16.8 fF is to tail, 10.5 to 12.0 fF to vss and 7.8 to 10.1 fF to vdd. Finding E2 of the review asked for both outputs on the same side of tail. Here tail reaches the input pair from the right, where outp leaves it, and outn leaves on the left, so the outputs see 16.8 and 13.0 fF of tail. That part of E2 is not met. An output spans the cell from the sensing pairs' gates to the cascodes, about 50 um, and each output and each input is also carried along its own row's tracks inside the primitives. The wiring to the rails and to tail would have to fall to about a third to meet 20 fF. ota_cout's limit was set at a third of C1's budget for node 1, and the predistortion takes the OTA's port capacitances off the ladder's capacitors, so, once the sizing module reads the extracted figures, the miss costs capacitor area rather than response, and until then it lowers aaf1m's f-3dB. The sizing module still reads the schematic's figures, for the reason given in section Results after extraction.
 
 Bias block layout
 -----------------
