@@ -90,7 +90,7 @@ The predistortion and the reference ladder take the OTA's figures at tt from pre
 
 The values are those of ``signoff run signoff/ota.toml`` on this revision, which ended SIGNOFF OPEN with every open row on the pending list. The output conductance of each node is not in the table. It is derived as G / (G ro) for each OTA output on the node, and the 50 fF load on each output is a constant of the benches.
 
-The generator refuses a run whose report is missing or whose verdict is other than PASS, OPEN or PARTIAL, a values file with another header, a line that does not parse, a row in another unit, at tt twice or not at all, rows from two netlists, and a lag printed other than once. It writes the lines that it read into tests/cases/ota_tt_run, in the layout of the run folder. A unit test holds the table to those lines, and the signoff-ota part of ``make test`` holds it to a fresh run of the OTA's schematic at tt (``signoff sim signoff/ota.toml ota_ac --corner tt --schematic``, then ``python -m precella.ota_table --check build/signoff/ota.sim.ota_ac``). The check reads such a folder of ``signoff sim``, which has no report, and the generator never writes a table from one. Each figure may differ from the run by at most 1 % of the run's value, and the table must name the run's configuration and netlist, so a changed OTA schematic fails until the table is generated again.
+The generator refuses a run whose report is missing or whose verdict is other than PASS, OPEN or PARTIAL, a values file with another header, a line that does not parse, a row in another unit, at tt twice or not at all, rows from two netlists, and a lag printed other than once. It writes the table only. The unit tests lay out a run folder from the committed table's figures and hold the generator and the check to it, and the signoff-ota part of ``make test`` holds the table to a fresh run of the OTA's schematic at tt (``signoff sim signoff/ota.toml ota_ac --corner tt --schematic``, then ``python -m precella.ota_table --check build/signoff/ota.sim.ota_ac``). The check reads such a folder of ``signoff sim``, which has no report, and the generator never writes a table from one. Each figure may differ from the run by at most 1 % of the run's value, and the table must name the run's configuration and netlist, so a changed OTA schematic fails until the table is generated again.
 
 Frequency window
 ----------------
